@@ -1,0 +1,146 @@
+"""Runs the whole filter in ngspice for the command benches, through the sign-off header and netlist."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .measure import MeasurementError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT_SOURCES = {"lp": "vlp", "bp": "vbp", "hp": "vhp", "bs": "vbs", "ap": "vap"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Filter:
+    """The filter at one corner and sample, as $SIGNOFF_HEADER and $SIGNOFF_NETLIST give it."""
+
+    def __init__(self, folder=None, header=None, netlist=None):
+        self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
+        self.header = Path(header or os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+        self.runs = 0
+
+    def deck(self, title, f0code, qcode, body):
+        return "\n".join([
+            f"* {title}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'cells' / 'dietune.spice'}",
+            f".param f0code={f0code} qcode={qcode} powered=1 ramp=1n tcode=1n",
+            f".include {ROOT / 'benches' / 'fixture.spice'}",
+            body,
+            ".end",
+            "",
+        ])
+
+    def run(self, name, text):
+        self.runs += 1
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(text)
+        result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
+                                capture_output=True, text=True, timeout=1800)
+        output = log.read_text(errors="replace") if log.exists() else ""
+        failed = re.search(r"(?im)^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|"
+                           r"singular matrix|no convergence", output)
+        if result.returncode != 0 or failed:
+            raise SimulationError(f"ngspice failed on {deck}: {failed.group(0) if failed else result.returncode}")
+        return output
+
+    def ac(self, f0code, qcode, start=10e3, stop=10e6, points=60):
+        """Complex response of the five outputs to a unit Norton input current."""
+        name = f"ac_{f0code}_{qcode}"
+        vectors = " ".join(f"i({source})" for source in OUTPUT_SOURCES.values())
+        body = "\n".join([
+            "isrc vmid iin dc 0 ac 1",
+            ".control",
+            f"ac dec {points} {start:g} {stop:g}",
+            f"wrdata {name}.txt {vectors}",
+            ".endc",
+        ])
+        self.run(name, self.deck(f"dietune ac, f0 code {f0code}, Q code {qcode}", f0code, qcode, body))
+        try:
+            freq, vectors = read_wrdata(self.folder / f"{name}.txt",
+                                        {"names": list(OUTPUT_SOURCES), "complex": True})
+        except MeasurementError as error:
+            raise SimulationError(str(error)) from error
+        return freq, vectors
+
+    def margins(self, f0code, qcode):
+        """VDS - Vdsat of every MOS in the filter at an operating point, in V, by instance path."""
+        name = f"op_{f0code}_{qcode}"
+        lines = ["isrc vmid iin dc 0", ".control", "op"]
+        texts = [self.netlist.read_text(), (ROOT / "cells" / "dietune.spice").read_text()]
+        devices = mos_paths(texts, "dietune", "xdut")
+        if not devices:
+            raise SimulationError("no MOS device found in the netlist")
+        for index, path in enumerate(devices):
+            lines.append(f"let margin{index} = abs(@{path}[vds]) - abs(@{path}[vdss])")
+            lines.append(f'echo "margin {path} $&margin{index}"')
+        lines.append(".endc")
+        log = self.run(name, self.deck(f"dietune operating point, f0 code {f0code}, Q code {qcode}",
+                                       f0code, qcode, "\n".join(lines)))
+        margins = {}
+        for line in log.splitlines():
+            fields = line.split()
+            if len(fields) == 3 and fields[0] == "margin":
+                try:
+                    margins[fields[1]] = float(fields[2])
+                except ValueError:
+                    raise SimulationError(f"unparsed margin line: {line.strip()}") from None
+        missing = set(devices) - set(margins)
+        if missing:
+            raise SimulationError(f"{len(missing)} devices gave no margin, {sorted(missing)[0]} among them")
+        return margins
+
+
+def subcircuits(texts):
+    """Instance lines of each subcircuit, continuation lines joined, comments dropped."""
+    bodies, current = {}, None
+    for text in texts:
+        lines = []
+        for raw in text.splitlines():
+            stripped = raw.strip()
+            if stripped.startswith("+") and lines:
+                lines[-1] += " " + stripped[1:]
+            elif stripped and not stripped.startswith("*"):
+                lines.append(stripped)
+        for line in lines:
+            fields = line.split()
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                current = fields[1].lower()
+                bodies[current] = []
+            elif keyword == ".ends":
+                current = None
+            elif current and keyword.startswith("x"):
+                bodies[current].append(fields)
+    return bodies
+
+
+def mos_paths(texts, top, prefix):
+    """ngspice paths (n.x...nsg13_hv_nmos) of every sg13_hv MOS below an instance of top."""
+    bodies = subcircuits(texts)
+    paths = []
+
+    def walk(cell, path):
+        for fields in bodies.get(cell, []):
+            positional = [field.lower() for field in fields if "=" not in field]
+            model = positional[-1]
+            instance = f"{path}.{fields[0].lower()}"
+            if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+                paths.append(f"n.{instance}.n{model}")
+            elif model in bodies:
+                walk(model, instance)
+
+    if top not in bodies:
+        raise SimulationError(f"subcircuit {top} not found")
+    walk(top, prefix)
+    return paths

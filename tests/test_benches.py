@@ -1,0 +1,69 @@
+import pytest
+
+from dietune import benches, measure, sim
+
+
+def rising(values):
+    return lambda code: values[code]
+
+
+@pytest.mark.parametrize("guess", [0, 5, 29, 30, 31, 200, 511])
+def test_highest_code_at_most_limit(guess):
+    values = [400e3 + 7e3 * code for code in range(512)]
+    code = benches.highest_code_at_most(rising(values), 600e3, guess)
+    assert values[code] <= 600e3 < values[code + 1]
+
+
+def test_highest_code_when_none_is_low_enough():
+    values = [700e3 + code for code in range(512)]
+    assert benches.highest_code_at_most(rising(values), 600e3, 40) == 0
+
+
+def test_highest_code_when_all_are_low():
+    values = [100e3 + code for code in range(512)]
+    assert benches.highest_code_at_most(rising(values), 600e3, 40) == 511
+
+
+@pytest.mark.parametrize("values", [(0.30, 0.15), (0.15, 0.30)])
+def test_smallest_margin_in_both_orders(values):
+    margins = {"n.xdut.x3.xfeed_p.nsg13_hv_pmos": values[0], "n.xdut.x1.xmsnp.nsg13_hv_pmos": values[1]}
+    margin, device = benches.smallest_margin(margins)
+    assert margin == pytest.approx(150)
+    assert device == ("n.xdut.x3.xfeed_p.nsg13_hv_pmos" if values[0] < values[1] else "n.xdut.x1.xmsnp.nsg13_hv_pmos")
+
+
+def test_code_switches_are_left_out_of_the_margin():
+    margins = {"n.xdut.xbias.xfs3.nsg13_hv_pmos": 0.001, "n.xdut.xbias.xif0c3n.nsg13_hv_nmos": -0.5,
+               "n.xdut.x3.xsink_p.nsg13_hv_nmos": 0.2}
+    margin, device = benches.smallest_margin(margins)
+    assert device == "n.xdut.x3.xsink_p.nsg13_hv_nmos"
+
+
+def test_no_saturated_device_fails():
+    with pytest.raises(measure.MeasurementError):
+        benches.smallest_margin({"n.xdut.xbias.xfs3.nsg13_hv_pmos": 0.001})
+
+
+NETLIST = """.subckt leaf a b
+xm1 a b vss vss sg13_hv_nmos w=1u l=1u
++ as=1p
+* a comment
+xm2 a b vdd vdd sg13_hv_pmos w=1u l=1u
+xc a vss cparasitic c=1f
+.ends
+.subckt top a
+xl1 a n leaf
+xl2 n a leaf
+.ends
+"""
+
+
+def test_mos_paths_follow_the_hierarchy():
+    paths = sim.mos_paths([NETLIST], "top", "xdut")
+    assert paths == ["n.xdut.xl1.xm1.nsg13_hv_nmos", "n.xdut.xl1.xm2.nsg13_hv_pmos",
+                     "n.xdut.xl2.xm1.nsg13_hv_nmos", "n.xdut.xl2.xm2.nsg13_hv_pmos"]
+
+
+def test_mos_paths_of_a_missing_top_fail():
+    with pytest.raises(sim.SimulationError):
+        sim.mos_paths([NETLIST], "nothing", "xdut")
