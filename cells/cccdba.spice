@@ -7,14 +7,15 @@
 xbiastop ib ib ibref vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
 xbias ibref ibref vss vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
 
-* pmos reference at a quarter of ib to save supply current, gm/id 15
-xtap tapcasc ibref vss vss sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-xtapcasc pbias ib tapcasc vss sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-xpref pbias pbias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+* pmos reference at the full ib, gm/id 15
+* a quarter-current reference was the largest noise source at z, because the feeds multiplied its noise by four
+xtap tapcasc ibref vss vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
+xtapcasc pbias ib tapcasc vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
+xpref pbias pbias vdd vdd sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
 
 * p terminal loop
 * loop nmos at gm/id 17 (vsb 1.5 V table) so that its feed keeps 0.1 V above vdsat at 58 uA, 3.0 V and ss
-* loop pmos gm/id 10, feeds gm/id 15, every device l 2u or more for flicker
+* loop pmos gm/id 10, feeds gm/id 15, l 2u or more for flicker
 xfeed_p ngate_p pbias vdd vdd sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
 xndiode_p ngate_p ngate_p vmid vss sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
 xsink_p pgate_p ibref vss vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
@@ -22,29 +23,26 @@ xpdiode_p pgate_p pgate_p vmid vmid sg13_hv_pmos w=48u l=2u ng=4 as=12.7p ad=9.1
 xnout_p top_p ngate_p p vss sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
 xpout_p bottom_p pgate_p p p sg13_hv_pmos w=48u l=2u ng=4 as=12.7p ad=9.12p ps=74.1u pd=49.5u
 
-* p loop mirrors, one copy gate each
-* pmos gm/id 9, nmos gm/id 10, cascodes gm/id 8 at half width
-xtop_p top_p top_p vdd vdd sg13_hv_pmos w=36u l=2u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
+* p loop mirrors
+* pmos gm/id 9 at l 1u for speed, their flicker stays below the nmos mirrors' at l 2u
+* nmos gm/id 11 at l 2u for flicker, cascodes gm/id 8 at half width
+* the loop mirror nodes also drive the inverted copies, so pinv lags by one stage only
+xtop_p top_p top_p vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
 xbottom_p bottom_p bottom_p vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xtopcopy_p topturn_p top_p vdd vdd sg13_hv_pmos w=36u l=2u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
+xtopcopy_p topturn_p top_p vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
 xbottomcopy_p bottomcasc_p bottom_p vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 xbottomcasc_p bottomturn_p ib bottomcasc_p vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * second stage turns the p currents around for z
 xtopturn_p topturn_p topturn_p vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xbottomturn_p bottomturn_p bottomturn_p vdd vdd sg13_hv_pmos w=36u l=2u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
+xbottomturn_p bottomturn_p bottomturn_p vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
 
-* inverted copies from a quarter-size third stage outside the loop
-xtopinvtap topinvcasc topturn_p vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtopinvcasc topinv ib topinvcasc vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbottominvtap bottominv bottomturn_p vdd vdd sg13_hv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.7u pd=18.7u
-xtopinv topinv topinv vdd vdd sg13_hv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.7u pd=18.7u
-xbottominv bottominv bottominv vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xinv1_top pinv1 topinv vdd vdd sg13_hv_pmos w=36u l=2u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
-xinv1_bottom inv1casc bottominv vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+* inverted copies
+xinv1_top pinv1 top_p vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
+xinv1_bottom inv1casc bottom_p vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 xinv1_casc pinv1 ib inv1casc vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xinv2_top pinv2 topinv vdd vdd sg13_hv_pmos w=36u l=2u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
-xinv2_bottom inv2casc bottominv vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+xinv2_top pinv2 top_p vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
+xinv2_bottom inv2casc bottom_p vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 xinv2_casc pinv2 ib inv2casc vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * n terminal loop
@@ -56,27 +54,30 @@ xnout_n top_n ngate_n n vss sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82
 xpout_n bottom_n pgate_n n n sg13_hv_pmos w=48u l=2u ng=4 as=12.7p ad=9.12p ps=74.1u pd=49.5u
 
 * n loop mirrors
-xtop_n top_n top_n vdd vdd sg13_hv_pmos w=36u l=2u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
+xtop_n top_n top_n vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
 xbottom_n bottom_n bottom_n vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 
 * z output
 * nmos copies are cascoded to hold the z output resistance above 1 Mohm
-xztop_p z bottomturn_p vdd vdd sg13_hv_pmos w=36u l=2u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
+xztop_p z bottomturn_p vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
 xzbottom_p zcasc_p topturn_p vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 xzcasc_p z ib zcasc_p vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xztop_n z top_n vdd vdd sg13_hv_pmos w=36u l=2u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
+xztop_n z top_n vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
 xzbottom_n zcasc_n bottom_n vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 xzcasc_n z ib zcasc_n vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * buffer, a loop whose diodes sit on z
+* the output drains sit on mirror diodes like the terminal loops, so R_w tracks R
 xfeed_w ngate_w pbias vdd vdd sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
 xndiode_w ngate_w ngate_w z vss sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
 xsink_w pgate_w ibref vss vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
 xpdiode_w pgate_w pgate_w z z sg13_hv_pmos w=48u l=2u ng=4 as=12.7p ad=9.12p ps=74.1u pd=49.5u
-xnout_w1 vdd ngate_w w1 vss sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
-xpout_w1 vss pgate_w w1 w1 sg13_hv_pmos w=48u l=2u ng=4 as=12.7p ad=9.12p ps=74.1u pd=49.5u
-xnout_w2 vdd ngate_w w2 vss sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
-xpout_w2 vss pgate_w w2 w2 sg13_hv_pmos w=48u l=2u ng=4 as=12.7p ad=9.12p ps=74.1u pd=49.5u
+xnout_w1 wtop ngate_w w1 vss sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
+xpout_w1 wbottom pgate_w w1 w1 sg13_hv_pmos w=48u l=2u ng=4 as=12.7p ad=9.12p ps=74.1u pd=49.5u
+xnout_w2 wtop ngate_w w2 vss sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
+xpout_w2 wbottom pgate_w w2 w2 sg13_hv_pmos w=48u l=2u ng=4 as=12.7p ad=9.12p ps=74.1u pd=49.5u
+xwtop wtop wtop vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
+xwbottom wbottom wbottom vss vss sg13_hv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
 
 * wire estimates
 xcw_pbias pbias vss cparasitic c=10f
@@ -86,8 +87,6 @@ xcw_top_p top_p vss cparasitic c=5f
 xcw_bottom_p bottom_p vss cparasitic c=5f
 xcw_topturn_p topturn_p vss cparasitic c=8f
 xcw_bottomturn_p bottomturn_p vss cparasitic c=8f
-xcw_topinv topinv vss cparasitic c=5f
-xcw_bottominv bottominv vss cparasitic c=5f
 xcw_ngate_n ngate_n vss cparasitic c=5f
 xcw_pgate_n pgate_n vss cparasitic c=5f
 xcw_top_n top_n vss cparasitic c=8f
@@ -96,7 +95,6 @@ xcw_ngate_w ngate_w vss cparasitic c=8f
 xcw_pgate_w pgate_w vss cparasitic c=8f
 xcw_tapcasc tapcasc vss cparasitic c=3f
 xcw_bottomcasc_p bottomcasc_p vss cparasitic c=3f
-xcw_topinvcasc topinvcasc vss cparasitic c=3f
 xcw_inv1casc inv1casc vss cparasitic c=3f
 xcw_inv2casc inv2casc vss cparasitic c=3f
 xcw_zcasc_p zcasc_p vss cparasitic c=3f
@@ -104,6 +102,8 @@ xcw_zcasc_n zcasc_n vss cparasitic c=3f
 xcw_p p vss cparasitic c=5f
 xcw_n n vss cparasitic c=5f
 xcw_z z vss cparasitic c=10f
+xcw_wtop wtop vss cparasitic c=5f
+xcw_wbottom wbottom vss cparasitic c=5f
 xcw_w1 w1 vss cparasitic c=5f
 xcw_w2 w2 vss cparasitic c=5f
 xcw_pinv1 pinv1 vss cparasitic c=5f

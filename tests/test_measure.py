@@ -131,3 +131,10 @@ def test_wrdata_round_trip(tmp_path):
     scale, vectors = measure.read_wrdata(tmp_path / "ac.txt", {"names": ["bp", "lp"], "complex": True})
     assert np.allclose(vectors["lp"], h["lp"])
     assert np.allclose(scale, freq)
+
+
+def test_crossing_far_outside_the_pass_band_is_ignored():
+    # a lag that grows with frequency turns the phase through zero again near 4 MHz
+    freq, h = sweep(1.0e6)
+    lagged = h["bp"] * np.exp(-1j * 2.2 * (freq / 1e6) ** 0.5 * (freq > 2.5e6))
+    assert measure.zero_phase_frequency(freq, lagged) == pytest.approx(1.0e6, rel=2e-3)

@@ -47,6 +47,16 @@ vo1 zo1 vmid 0
 
 .control
 option sparse
+set dsv = "[vds]"
+set dsat = "[vdss]"
+set loopdevices = ( xbiastop.nsg13_hv_nmos xbias.nsg13_hv_nmos xtap.nsg13_hv_nmos xtapcasc.nsg13_hv_nmos xpref.nsg13_hv_pmos )
+set loopdevices = ( $loopdevices xfeed_p.nsg13_hv_pmos xndiode_p.nsg13_hv_nmos xsink_p.nsg13_hv_nmos xpdiode_p.nsg13_hv_pmos )
+set loopdevices = ( $loopdevices xnout_p.nsg13_hv_nmos xpout_p.nsg13_hv_pmos xtop_p.nsg13_hv_pmos xtopcopy_p.nsg13_hv_pmos )
+set loopdevices = ( $loopdevices xbottom_p.nsg13_hv_nmos xbottomcopy_p.nsg13_hv_nmos xfeed_n.nsg13_hv_pmos xndiode_n.nsg13_hv_nmos )
+set loopdevices = ( $loopdevices xsink_n.nsg13_hv_nmos xpdiode_n.nsg13_hv_pmos xnout_n.nsg13_hv_nmos xpout_n.nsg13_hv_pmos xbottomcasc_p.nsg13_hv_nmos )
+set loopdevices = ( $loopdevices xtop_n.nsg13_hv_pmos xbottom_n.nsg13_hv_nmos )
+
+* nominal operating point, smallest VDS - Vdsat of every loop and bias device
 op
 let x1_idd_ua = -i(vddq)*1e6
 print x1_idd_ua
@@ -58,174 +68,26 @@ let x1_p_mv = (v(pq)-v(vmid))*1e3
 print x1_p_mv
 let x0_n_mv = (v(ni)-v(vmid))*1e3
 print x0_n_mv
-
-* smallest VDS - Vdsat at the nominal bias
-let margin_mbd_mv = (@n.xq.xmbd.nsg13_hv_nmos[vds]-@n.xq.xmbd.nsg13_hv_nmos[vdss])*1e3
-let margin_mbr_mv = (@n.xq.xmbr.nsg13_hv_nmos[vds]-@n.xq.xmbr.nsg13_hv_nmos[vdss])*1e3
-let margin_mspp_mv = (@n.xq.xmspp.nsg13_hv_nmos[vds]-@n.xq.xmspp.nsg13_hv_nmos[vdss])*1e3
-let margin_mspn_mv = (@n.xq.xmspn.nsg13_hv_nmos[vds]-@n.xq.xmspn.nsg13_hv_nmos[vdss])*1e3
-let margin_mndp_mv = (@n.xq.xmndp.nsg13_hv_nmos[vds]-@n.xq.xmndp.nsg13_hv_nmos[vdss])*1e3
-let margin_mnop_mv = (@n.xq.xmnop.nsg13_hv_nmos[vds]-@n.xq.xmnop.nsg13_hv_nmos[vdss])*1e3
-let margin_mndn_mv = (@n.xq.xmndn.nsg13_hv_nmos[vds]-@n.xq.xmndn.nsg13_hv_nmos[vdss])*1e3
-let margin_mnon_mv = (@n.xq.xmnon.nsg13_hv_nmos[vds]-@n.xq.xmnon.nsg13_hv_nmos[vdss])*1e3
-let margin_mnbp_mv = (@n.xq.xmnbp.nsg13_hv_nmos[vds]-@n.xq.xmnbp.nsg13_hv_nmos[vdss])*1e3
-let margin_mncp_mv = (@n.xq.xmncp.nsg13_hv_nmos[vds]-@n.xq.xmncp.nsg13_hv_nmos[vdss])*1e3
-let margin_mnbn_mv = (@n.xq.xmnbn.nsg13_hv_nmos[vds]-@n.xq.xmnbn.nsg13_hv_nmos[vdss])*1e3
-let margin_mbp_mv = (abs(@n.xq.xmbp.nsg13_hv_pmos[vds])-abs(@n.xq.xmbp.nsg13_hv_pmos[vdss]))*1e3
-let margin_msnp_mv = (abs(@n.xq.xmsnp.nsg13_hv_pmos[vds])-abs(@n.xq.xmsnp.nsg13_hv_pmos[vdss]))*1e3
-let margin_msnn_mv = (abs(@n.xq.xmsnn.nsg13_hv_pmos[vds])-abs(@n.xq.xmsnn.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpdp_mv = (abs(@n.xq.xmpdp.nsg13_hv_pmos[vds])-abs(@n.xq.xmpdp.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpop_mv = (abs(@n.xq.xmpop.nsg13_hv_pmos[vds])-abs(@n.xq.xmpop.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpdn_mv = (abs(@n.xq.xmpdn.nsg13_hv_pmos[vds])-abs(@n.xq.xmpdn.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpon_mv = (abs(@n.xq.xmpon.nsg13_hv_pmos[vds])-abs(@n.xq.xmpon.nsg13_hv_pmos[vdss]))*1e3
-let margin_mptp_mv = (abs(@n.xq.xmptp.nsg13_hv_pmos[vds])-abs(@n.xq.xmptp.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpcp_mv = (abs(@n.xq.xmpcp.nsg13_hv_pmos[vds])-abs(@n.xq.xmpcp.nsg13_hv_pmos[vdss]))*1e3
-let margin_mptn_mv = (abs(@n.xq.xmptn.nsg13_hv_pmos[vds])-abs(@n.xq.xmptn.nsg13_hv_pmos[vdss]))*1e3
-let x1_margin_min_mv = margin_mbd_mv
-if margin_mbr_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mbr_mv
-end
-if margin_mspp_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mspp_mv
-end
-if margin_mspn_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mspn_mv
-end
-if margin_mndp_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mndp_mv
-end
-if margin_mnop_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mnop_mv
-end
-if margin_mndn_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mndn_mv
-end
-if margin_mnon_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mnon_mv
-end
-if margin_mnbp_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mnbp_mv
-end
-if margin_mncp_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mncp_mv
-end
-if margin_mnbn_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mnbn_mv
-end
-if margin_mbp_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mbp_mv
-end
-if margin_msnp_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_msnp_mv
-end
-if margin_msnn_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_msnn_mv
-end
-if margin_mpdp_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mpdp_mv
-end
-if margin_mpop_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mpop_mv
-end
-if margin_mpdn_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mpdn_mv
-end
-if margin_mpon_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mpon_mv
-end
-if margin_mptp_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mptp_mv
-end
-if margin_mpcp_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mpcp_mv
-end
-if margin_mptn_mv < x1_margin_min_mv
-  let x1_margin_min_mv = margin_mptn_mv
+let x1_margin_min_mv = 1e6
+foreach d $loopdevices
+  let margin = (abs(@n.xq.$d$dsv)-abs(@n.xq.$d$dsat))*1e3
+  if margin < x1_margin_min_mv
+    let x1_margin_min_mv = margin
+    set limit = $d
+  end
 end
 print x1_margin_min_mv
-let margin_mbd_mv = (@n.xi.xmbd.nsg13_hv_nmos[vds]-@n.xi.xmbd.nsg13_hv_nmos[vdss])*1e3
-let margin_mbr_mv = (@n.xi.xmbr.nsg13_hv_nmos[vds]-@n.xi.xmbr.nsg13_hv_nmos[vdss])*1e3
-let margin_mspp_mv = (@n.xi.xmspp.nsg13_hv_nmos[vds]-@n.xi.xmspp.nsg13_hv_nmos[vdss])*1e3
-let margin_mspn_mv = (@n.xi.xmspn.nsg13_hv_nmos[vds]-@n.xi.xmspn.nsg13_hv_nmos[vdss])*1e3
-let margin_mndp_mv = (@n.xi.xmndp.nsg13_hv_nmos[vds]-@n.xi.xmndp.nsg13_hv_nmos[vdss])*1e3
-let margin_mnop_mv = (@n.xi.xmnop.nsg13_hv_nmos[vds]-@n.xi.xmnop.nsg13_hv_nmos[vdss])*1e3
-let margin_mndn_mv = (@n.xi.xmndn.nsg13_hv_nmos[vds]-@n.xi.xmndn.nsg13_hv_nmos[vdss])*1e3
-let margin_mnon_mv = (@n.xi.xmnon.nsg13_hv_nmos[vds]-@n.xi.xmnon.nsg13_hv_nmos[vdss])*1e3
-let margin_mnbp_mv = (@n.xi.xmnbp.nsg13_hv_nmos[vds]-@n.xi.xmnbp.nsg13_hv_nmos[vdss])*1e3
-let margin_mncp_mv = (@n.xi.xmncp.nsg13_hv_nmos[vds]-@n.xi.xmncp.nsg13_hv_nmos[vdss])*1e3
-let margin_mnbn_mv = (@n.xi.xmnbn.nsg13_hv_nmos[vds]-@n.xi.xmnbn.nsg13_hv_nmos[vdss])*1e3
-let margin_mbp_mv = (abs(@n.xi.xmbp.nsg13_hv_pmos[vds])-abs(@n.xi.xmbp.nsg13_hv_pmos[vdss]))*1e3
-let margin_msnp_mv = (abs(@n.xi.xmsnp.nsg13_hv_pmos[vds])-abs(@n.xi.xmsnp.nsg13_hv_pmos[vdss]))*1e3
-let margin_msnn_mv = (abs(@n.xi.xmsnn.nsg13_hv_pmos[vds])-abs(@n.xi.xmsnn.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpdp_mv = (abs(@n.xi.xmpdp.nsg13_hv_pmos[vds])-abs(@n.xi.xmpdp.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpop_mv = (abs(@n.xi.xmpop.nsg13_hv_pmos[vds])-abs(@n.xi.xmpop.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpdn_mv = (abs(@n.xi.xmpdn.nsg13_hv_pmos[vds])-abs(@n.xi.xmpdn.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpon_mv = (abs(@n.xi.xmpon.nsg13_hv_pmos[vds])-abs(@n.xi.xmpon.nsg13_hv_pmos[vdss]))*1e3
-let margin_mptp_mv = (abs(@n.xi.xmptp.nsg13_hv_pmos[vds])-abs(@n.xi.xmptp.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpcp_mv = (abs(@n.xi.xmpcp.nsg13_hv_pmos[vds])-abs(@n.xi.xmpcp.nsg13_hv_pmos[vdss]))*1e3
-let margin_mptn_mv = (abs(@n.xi.xmptn.nsg13_hv_pmos[vds])-abs(@n.xi.xmptn.nsg13_hv_pmos[vdss]))*1e3
-let x0_margin_min_mv = margin_mbd_mv
-if margin_mbr_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mbr_mv
-end
-if margin_mspp_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mspp_mv
-end
-if margin_mspn_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mspn_mv
-end
-if margin_mndp_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mndp_mv
-end
-if margin_mnop_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mnop_mv
-end
-if margin_mndn_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mndn_mv
-end
-if margin_mnon_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mnon_mv
-end
-if margin_mnbp_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mnbp_mv
-end
-if margin_mncp_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mncp_mv
-end
-if margin_mnbn_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mnbn_mv
-end
-if margin_mbp_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mbp_mv
-end
-if margin_msnp_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_msnp_mv
-end
-if margin_msnn_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_msnn_mv
-end
-if margin_mpdp_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mpdp_mv
-end
-if margin_mpop_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mpop_mv
-end
-if margin_mpdn_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mpdn_mv
-end
-if margin_mpon_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mpon_mv
-end
-if margin_mptp_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mptp_mv
-end
-if margin_mpcp_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mpcp_mv
-end
-if margin_mptn_mv < x0_margin_min_mv
-  let x0_margin_min_mv = margin_mptn_mv
+echo "x1 at 10 uA limited by $limit"
+let x0_margin_min_mv = 1e6
+foreach d $loopdevices
+  let margin = (abs(@n.xi.$d$dsv)-abs(@n.xi.$d$dsat))*1e3
+  if margin < x0_margin_min_mv
+    let x0_margin_min_mv = margin
+    set limit = $d
+  end
 end
 print x0_margin_min_mv
+echo "x0 at 20 uA limited by $limit"
 
 ac dec 20 100 100meg
 let gq1 = i(vq1)/i(vipq)
@@ -253,12 +115,12 @@ meas ac phi_lf find phi at=1k
 meas ac phi_hf find phi at=1meg
 meas ac phs_lf find phs at=1k
 meas ac phs_hf find phs at=1meg
-let x1_lag_1meg_rad = phq_lf-phq_hf
-print x1_lag_1meg_rad
-let x0_lag_1meg_rad = phi_lf-phi_hf
-print x0_lag_1meg_rad
-let x0_lag_source_1meg_rad = phs_lf-phs_hf
-print x0_lag_source_1meg_rad
+let x1_lag_1meg_mrad = (phq_lf-phq_hf)*1e3
+print x1_lag_1meg_mrad
+let x0_lag_1meg_mrad = (phi_lf-phi_hf)*1e3
+print x0_lag_1meg_mrad
+let x0_lag_source_1meg_mrad = (phs_lf-phs_hf)*1e3
+print x0_lag_source_1meg_mrad
 
 * zq4 noise, the 5 kohm source stands for the driving buffer
 noise v(zq4) vsp dec 20 1k 10meg
@@ -290,95 +152,34 @@ print x0_copy_peak_ua
 let x0_thd_pct = 100*sqrt(h2^2+h3^2+h4^2+h5^2)/h1
 print x0_thd_pct
 
-* headroom of the damping copy at the top of the Q range
+* headroom of the damping copy at code 511, nominal and highest Q code
+alter iq dc=58u
+op
+let x1_58u_idd_ua = -i(vddq)*1e6
+print x1_58u_idd_ua
+let x1_58u_margin_min_mv = 1e6
+foreach d $loopdevices
+  let margin = (abs(@n.xq.$d$dsv)-abs(@n.xq.$d$dsat))*1e3
+  if margin < x1_58u_margin_min_mv
+    let x1_58u_margin_min_mv = margin
+    set limit = $d
+  end
+end
+print x1_58u_margin_min_mv
+echo "x1 at 58 uA limited by $limit"
 alter iq dc=116u
 op
 let x1_116u_idd_ua = -i(vddq)*1e6
 print x1_116u_idd_ua
-let margin_mbd_mv = (@n.xq.xmbd.nsg13_hv_nmos[vds]-@n.xq.xmbd.nsg13_hv_nmos[vdss])*1e3
-let margin_mbr_mv = (@n.xq.xmbr.nsg13_hv_nmos[vds]-@n.xq.xmbr.nsg13_hv_nmos[vdss])*1e3
-let margin_mspp_mv = (@n.xq.xmspp.nsg13_hv_nmos[vds]-@n.xq.xmspp.nsg13_hv_nmos[vdss])*1e3
-let margin_mspn_mv = (@n.xq.xmspn.nsg13_hv_nmos[vds]-@n.xq.xmspn.nsg13_hv_nmos[vdss])*1e3
-let margin_mndp_mv = (@n.xq.xmndp.nsg13_hv_nmos[vds]-@n.xq.xmndp.nsg13_hv_nmos[vdss])*1e3
-let margin_mnop_mv = (@n.xq.xmnop.nsg13_hv_nmos[vds]-@n.xq.xmnop.nsg13_hv_nmos[vdss])*1e3
-let margin_mndn_mv = (@n.xq.xmndn.nsg13_hv_nmos[vds]-@n.xq.xmndn.nsg13_hv_nmos[vdss])*1e3
-let margin_mnon_mv = (@n.xq.xmnon.nsg13_hv_nmos[vds]-@n.xq.xmnon.nsg13_hv_nmos[vdss])*1e3
-let margin_mnbp_mv = (@n.xq.xmnbp.nsg13_hv_nmos[vds]-@n.xq.xmnbp.nsg13_hv_nmos[vdss])*1e3
-let margin_mncp_mv = (@n.xq.xmncp.nsg13_hv_nmos[vds]-@n.xq.xmncp.nsg13_hv_nmos[vdss])*1e3
-let margin_mnbn_mv = (@n.xq.xmnbn.nsg13_hv_nmos[vds]-@n.xq.xmnbn.nsg13_hv_nmos[vdss])*1e3
-let margin_mbp_mv = (abs(@n.xq.xmbp.nsg13_hv_pmos[vds])-abs(@n.xq.xmbp.nsg13_hv_pmos[vdss]))*1e3
-let margin_msnp_mv = (abs(@n.xq.xmsnp.nsg13_hv_pmos[vds])-abs(@n.xq.xmsnp.nsg13_hv_pmos[vdss]))*1e3
-let margin_msnn_mv = (abs(@n.xq.xmsnn.nsg13_hv_pmos[vds])-abs(@n.xq.xmsnn.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpdp_mv = (abs(@n.xq.xmpdp.nsg13_hv_pmos[vds])-abs(@n.xq.xmpdp.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpop_mv = (abs(@n.xq.xmpop.nsg13_hv_pmos[vds])-abs(@n.xq.xmpop.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpdn_mv = (abs(@n.xq.xmpdn.nsg13_hv_pmos[vds])-abs(@n.xq.xmpdn.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpon_mv = (abs(@n.xq.xmpon.nsg13_hv_pmos[vds])-abs(@n.xq.xmpon.nsg13_hv_pmos[vdss]))*1e3
-let margin_mptp_mv = (abs(@n.xq.xmptp.nsg13_hv_pmos[vds])-abs(@n.xq.xmptp.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpcp_mv = (abs(@n.xq.xmpcp.nsg13_hv_pmos[vds])-abs(@n.xq.xmpcp.nsg13_hv_pmos[vdss]))*1e3
-let margin_mptn_mv = (abs(@n.xq.xmptn.nsg13_hv_pmos[vds])-abs(@n.xq.xmptn.nsg13_hv_pmos[vdss]))*1e3
-let x1_116u_margin_min_mv = margin_mbd_mv
-if margin_mbr_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mbr_mv
+let x1_116u_margin_min_mv = 1e6
+foreach d $loopdevices
+  let margin = (abs(@n.xq.$d$dsv)-abs(@n.xq.$d$dsat))*1e3
+  if margin < x1_116u_margin_min_mv
+    let x1_116u_margin_min_mv = margin
+    set limit = $d
+  end
 end
-if margin_mspp_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mspp_mv
-end
-if margin_mspn_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mspn_mv
-end
-if margin_mndp_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mndp_mv
-end
-if margin_mnop_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mnop_mv
-end
-if margin_mndn_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mndn_mv
-end
-if margin_mnon_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mnon_mv
-end
-if margin_mnbp_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mnbp_mv
-end
-if margin_mncp_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mncp_mv
-end
-if margin_mnbn_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mnbn_mv
-end
-if margin_mbp_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mbp_mv
-end
-if margin_msnp_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_msnp_mv
-end
-if margin_msnn_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_msnn_mv
-end
-if margin_mpdp_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mpdp_mv
-end
-if margin_mpop_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mpop_mv
-end
-if margin_mpdn_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mpdn_mv
-end
-if margin_mpon_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mpon_mv
-end
-if margin_mptp_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mptp_mv
-end
-if margin_mpcp_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mpcp_mv
-end
-if margin_mptn_mv < x1_116u_margin_min_mv
-  let x1_116u_margin_min_mv = margin_mptn_mv
-end
-print margin_mbd_mv margin_mbr_mv margin_mspp_mv margin_mspn_mv margin_mndp_mv margin_mnop_mv margin_mndn_mv margin_mnon_mv margin_mnbp_mv margin_mncp_mv margin_mnbn_mv
-print margin_mbp_mv margin_msnp_mv margin_msnn_mv margin_mpdp_mv margin_mpop_mv margin_mpdn_mv margin_mpon_mv margin_mptp_mv margin_mpcp_mv margin_mptn_mv
 print x1_116u_margin_min_mv
+echo "x1 at 116 uA limited by $limit"
 .endc
 .end

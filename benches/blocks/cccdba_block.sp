@@ -197,14 +197,14 @@ op
 let margin_min = 10
 set nmos = ".nsg13_hv_nmos[vsat]"
 set pmos = ".nsg13_hv_pmos[vsat]"
-foreach device xbiastop xbias xtap xtapcasc xndiode_p xsink_p xnout_p xbottom_p xbottomcopy_p xtopturn_p xndiode_n xsink_n xnout_n xbottom_n xzbottom_p xzcasc_p xzbottom_n xzcasc_n xbottomcasc_p xndiode_w xsink_w xnout_w1 xnout_w2
+foreach device xbiastop xbias xtap xtapcasc xndiode_p xsink_p xnout_p xbottom_p xbottomcopy_p xtopturn_p xndiode_n xsink_n xnout_n xbottom_n xzbottom_p xzcasc_p xzbottom_n xzcasc_n xbottomcasc_p xndiode_w xsink_w xnout_w1 xnout_w2 xwbottom
   let margin = @n.xdut.$device$nmos
   echo "margin_$device = $&margin"
   if margin < margin_min
     let margin_min = margin
   end
 end
-foreach device xpref xfeed_p xpdiode_p xpout_p xtop_p xtopcopy_p xbottomturn_p xfeed_n xpdiode_n xpout_n xtop_n xztop_p xztop_n xfeed_w xpdiode_w xpout_w1 xpout_w2
+foreach device xpref xfeed_p xpdiode_p xpout_p xtop_p xtopcopy_p xbottomturn_p xfeed_n xpdiode_n xpout_n xtop_n xztop_p xztop_n xfeed_w xpdiode_w xpout_w1 xpout_w2 xwtop
   let margin = @n.xdut.$device$pmos
   echo "margin_$device = $&margin"
   if margin < margin_min
