@@ -1,9 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/dietune.toml
 BENCHES := trim range dac ac thd noise tran step drift
+BLOCKS := cccdba_block cccda_block summer_block bias_block
 CORNER ?= tt
 
-.PHONY: all fixture gmid typical test pytest signoff pending plots clean
+.PHONY: all fixture gmid typical blocks test pytest signoff pending plots clean
 
 all: typical
 
@@ -18,16 +19,20 @@ tests/cases/garbled_ac.txt: tests/cases/make_cases.py dietune/measure.py
 gmid:
 	$(PYTHON) -m dietune.gmid --out build/gmid
 
-# one corner of every bench, for design work
+# every bench at one corner, for design work; a missed row is a result here, so the
+# run counts as done once its table is written
 typical: fixture
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
-	done
+	-signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --out build/typical
+	@test -s build/typical/spec/table.md && cat build/typical/spec/table.md
 
-pytest: fixture
+# block benches at every corner, outside the sign-off rows
+blocks:
+	signoff sim $(CONFIG) $(BLOCKS) --corner tt,ss_cold,ss_hot,ff_cold --out build/blocks
+
+pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: fixture
+signoff:
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
@@ -39,7 +44,9 @@ pending:
 
 test: gmid pytest signoff pending
 
+# plots of the datasheet, from the typical run of the ac bench
 plots: fixture
+	-signoff sim $(CONFIG) ac --corner tt
 	$(PYTHON) -m dietune.plots
 
 clean:

@@ -1,0 +1,75 @@
+# dietune
+
+dietune is a current-mode universal biquad for IHP SG13G2, built from sg13_hv devices on a 3.0 to 3.6 V supply for 0 to 70 C. It is an electronically tunable channel filter at 1 MHz with a Q of 1, meant to replace the off-chip ceramic filter in the low-IF section of a receiver. Its main figure is f0 after trim, within 3% of 1.0 MHz at every corner.
+
+The circuit is the two-CCCDBA, two-CCCDA, two-grounded-capacitor biquad of Tsukutani ("Electronically tunable CCCDBA-based current-mode universal biquad circuit", sections II and III). Each terminal is a class-AB MOS translinear loop whose resistance falls as the inverse square root of its bias current in strong inversion, so f0 follows the f0 bias current and Q follows the ratio of the Q bias to it. The low-pass and band-pass outputs are taken directly, and three class-AB summing mirrors form the high-pass, band-stop and all-pass outputs.
+
+```
+          -I_in                                        +I_d
+  iin --> X0 ---+--> n3 [X3] z1 (C1) --> w1 --> p1 [X1] ---+--> ibp
+                |     ^      |                              +--> n3 (damping)
+                |     |      +--> w2 --> n2 [X2] z2 (C2)    +--> hp, bs, ap sums
+                |     |                         |
+                |     +-- p3 <------------ w1 --+
+                |
+                |            [X3] -I_p3 --> ilp, hp sum
+                +--> hp, bs, ap sums --> [summer] x3 --> ihp, ibs, iap
+
+  iref --> [bias] --> I_f0 to X2 and X3, I_Q to X1, fixed currents to X0 and the summers
+```
+
+| instance | cell | connections |
+|---|---|---|
+| X0 | cccda | n0 takes iin, four outputs deliver -I_in to n3 and the three summers, p0 open |
+| X3 | cccdba | p3 from X2.w1, n3 sums -I_in and +I_d, z1 on C1, w1 to X1.p, w2 to X2.n, two -I_p3 copies to ilp and the high-pass summer |
+| X1 | cccda | p1 from X3.w1, six +I_d copies to n3, ibp, the high-pass and band-stop summers and twice the all-pass summer, n1 open |
+| X2 | cccdba | n2 from X3.w2, z2 on C2, w1 to X3.p, p2 and w2 open |
+
+## Results
+
+Figures from `signoff run signoff/dietune.toml` as `make test` runs it, on the schematic (no layout is extracted yet), at the four corners of the specification (tt; ss at 3.0 V, 0 and 70 C; ff at 3.6 V, 0 C), with fixed-seed mismatch where a row asks for it.
+
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| f0 after trim, distance from 1.0 MHz | 3% | 0.20% | tt | met |
+| Q at the trimmed code | 0.9 to 1.1 | 0.989 to 1.018 | ff_cold | met |
+| band-pass peak gain | +-1 dB | +0.33 dB | ff_cold | met |
+| band-pass peak gain, 8 mismatch samples | +-1 dB | +0.47 dB | tt | met |
+| f0 at the range_low code | 600 kHz or less | 596 kHz | ss_hot | met |
+| f0 at code 511 | 1800 kHz or more | 2169 kHz | ss_hot | met |
+| Q at the range_low code, at code 511 | 0.8 to 1.25 | 1.009 to 1.022, 0.893 to 0.932 | ss_cold | met |
+| f0 step nearest 600 kHz | 3% | 2.33% | ff_cold | met |
+| f0 DAC falls over 512 codes, and over 10 mismatch samples | 0 | 0 | every corner | met |
+| low-pass THD, 10 uA peak at 200 kHz | 1% | 0.60% | ss_hot | met |
+| band-pass noise, 1 kHz to 10 MHz | 15 nA rms | 19.2 nA | ff_cold | missed, pending |
+| supply current, tt, 3.3 V | 1.5 mA | 906 uA | tt | met |
+| whole filter from power-up, 1 MHz tone error | 1 dB | 0.30 dB | tt | met |
+| shape error of the five outputs, f0/4 to 4 f0 | 15% | 25.1% | ff_cold | missed, pending |
+| band-pass ringing after a step, code 511, Q code 0 | 1% | below 1e-7 % | every corner | met |
+| model f0 against the transistors | 2% | not built | | pending |
+| stretch: low-pass THD | 0.3% | 0.60% | ss_hot | missed |
+| stretch: f0 drift, 0 to 70 C | 10% | 12.9% | ff_cold | missed |
+
+The untrimmed f0 at the nominal codes runs from 810 kHz (ss_hot) to 1197 kHz (ff_cold), and the trim lands within 0.2% of 1.0 MHz at every corner (schematic, same run). Every row that is not met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. The response at the typical corner is drawn in `doc/response_tt.png` (`make plots`, schematic).
+
+## Use
+
+```
+make          # every bench at the typical corner, with its table (build/typical)
+make test     # pytest, then signoff run on each configuration in signoff/, then the pending list
+```
+
+`make blocks` runs the block benches (CCCDBA, CCCDA, summing mirror, bias distributor) at every corner, and `make gmid` writes the gm/ID tables of the sg13_hv devices under build/gmid. `.ci/run` installs what the run needs and calls `make test`.
+
+The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| cells | one hand-written SPICE subcircuit a block (cccdba, cccda, summer, bias) and the top level dietune.spice |
+| benches | the sign-off decks, the shared fixture (written by make_fixture.py) and the block benches under blocks/ |
+| dietune | Python: gm/ID tables, measurements, the trim procedure, the command benches and their posts |
+| signoff | the configuration, the copy of the locked limits and the pending list |
+| tests | pytest, with the project's own cases in tests/cases |
+| doc | design review table, failure notes, plots |
