@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed once before design work by reviewers who had only the requirements and the architecture. They worked concrete cases by hand, so every number in the failing case is an estimate. The table gives each finding with the fix carried into the architecture, the test or run that covers it and its state after the first transistor cut. Figures in the state column are schematic figures from ``signoff run signoff/dietune.toml`` (as ``make test`` runs it) at the typical corner unless a corner is named, and block figures from ``make blocks``.
+The architecture was reviewed once before design work, from the requirements and the architecture alone. The cases were worked by hand, so every number in the failing case is an estimate. The table gives each finding with the fix carried into the architecture, the test or run that covers it and its state after the first transistor cut. Figures in the state column are schematic figures from ``signoff run signoff/dietune.toml`` (as ``make test`` runs it) at the typical corner unless a corner is named, and block figures from ``make blocks``.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +48,7 @@ The architecture was reviewed once before design work by reviewers who had only 
      - high
      - PMOS wells tied to their sources, NMOS tables at VSB = 1.5 V, headroom checked at 58 and 116 uA
      - ``range`` prints ``headroom_mv``; ``range_high`` at ss_hot; crossings run
-     - CCCDBA and X1 keep 0.103 V at 58 uA on both slow corners; at code 511 and Q code 31 (116 uA in X1) ``headroom_mv`` is +94 mV at tt and -94 mV at ss_hot; ``range_high`` is 2169 kHz at ss_hot
+     - CCCDBA and X1 keep 0.103 V at 58 uA on both slow corners at their block benches, and X3's buffer feed keeps 98 mV in the filter at ss_hot, code 511, Q code 15; at code 511 and Q code 31 (116 uA in X1) ``headroom_mv`` is +94 mV at tt and -94 mV at ss_hot; ``range_high`` is 2169 kHz at ss_hot
    * - 7
      - Local exponent 0.56 and velocity saturation leave code 511 only 4% above 1.8 MHz at ss_hot.
      - medium
@@ -83,21 +83,70 @@ The architecture was reviewed once before design work by reviewers who had only 
 Changes made during the first transistor cut
 --------------------------------------------
 
-Three changes to the architecture were made while the first cut was brought up. They have not yet had a review of their own, and stand as an open item in the pending list.
+Seven changes to the architecture were made while the first cut was brought up. They were reviewed in the same way, apart from the design work, with cases worked by hand and in simulation on the schematic (plain ngspice and ``signoff sim``).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 40 30
+   :widths: 4 40 30
+
+   * - #
+     - change
+     - reason
+   * - A
+     - series rppd of about 270 ohm (w 2 um, l 1.8 um) between each integrating node and its capacitor
+     - the f0 loop lags near 0.1 rad at 1 MHz, not 0.04 rad; the lead w0 R C cancels it at the nominal code
+   * - B
+     - loop NMOS of the CCCDBA and of X1's p terminal at gm/ID 17 (W 60 um) with a 160 um feed; R of 3.3 kohm at 10 uA; capacitors of 22.7 pF
+     - body effect leaves no headroom at gm/ID 10 and 58 uA
+   * - C
+     - PMOS mirrors below the 2 um floor (18u/1u in the CCCDBA, 10u/0.6u in the CCCDA); X1's idle n loop at L = 1 um
+     - lag; the filter noise moves by 0.07 to 0.35 nA
+   * - D
+     - the CCCDBA's two -I_p copies straight off the p loop's mirror nodes (three copy gates a node)
+     - the quarter-size third stage lagged 183 mrad
+   * - E
+     - the CCCDA injects -I_p into its own n terminal and takes its six outputs from the n loop's mirrors
+     - one stage fewer on the p path
+   * - F
+     - NMOS copies cascoded from the stacked bias diode; each PMOS reference at the full bias current
+     - copy error of 4 to 8% and the reference's noise
+   * - G
+     - nominal codes 87 and 15 kept
+     - f0 is 995 kHz and Q 1.005 at tt
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
 
    * - change
-     - reason
-     - covered by
-   * - series rppd of about 480 ohm with each integrating capacitor
-     - the loop lag is near 0.15 rad, not 0.04 rad, because L = 2 um PMOS mirrors have an fT near 60 to 110 MHz
-     - ``bp_gain``, ``q_nominal``, ``range_q_low``, ``range_q_high``
-   * - loop NMOS at gm/ID 17 (R = 3.3 kohm at 10 uA), C of 22.7 pF
-     - body effect leaves no headroom at gm/ID 10 and 58 uA
-     - ``trim``, ``range``, ``noise``
-   * - nominal Q code 23 instead of 15
-     - X1's loop is not yet drawn like the CCCDBA loops
-     - ``q_nominal``, ``range_q_low``, ``range_q_high``
+     - failing case
+     - severity
+     - fix, or reason for none
+     - state
+   * - B, C
+     - At f0 code 511, Q code 31 and 3.0 V, X1 (116 uA) runs out of headroom: ss_hot xpout_p -94 mV, xsink_p -89 mV, xnout_p -71 mV, xfeed_p -42 mV (ss_cold -67 mV). Q at that point is 0.916 at ss_hot and 0.873 at ss_cold against 0.811 at tt, so the Q law is up to 13% off at the top codes.
+     - medium
+     - size X1's loops for 116 uA at 3.0 V and re-centre the Q code, or cap I_Q at 58 uA at the high f0 codes and say so in the datasheet
+     - open, in the pending list; ``range`` prints ``headroom_mv`` at that point
+   * - C
+     - The band-pass peak's mismatch spread doubles with the short PMOS mirrors: sigma 1.96% (16 seeds, tt, code 87) against 0.96% with the same mirrors at L = 2 um, so 3 sigma is 5.9% against the 2% allowance; at ff_cold (+0.33 dB) the row fails at 4 sigma.
+     - low
+     - more gate area in X1's copies to n3 and ibp and in X0's copy to n3
+     - open; ``bp_gain_mismatch`` is met over its 8 samples (worst +0.47 dB)
+   * - E
+     - X0 has the same cell, so its idle p loop's copy drives iin directly and its noise reaches ibp through the band-pass: 3.8 to 4.1 nA in quadrature (18.50 to 18.10 nA at tt with those drains returned to vmid).
+     - low
+     - an input copier without the p-to-n copy
+     - open, part of the noise miss
+   * - A
+     - The fixed lead grows with f0 while the lag does not, so at code 511 the band-pass peak is -1.40 dB at ss_cold (Q 0.893) and -1.30 dB at ss_hot. No row is judged there.
+     - low
+     - a series element that tracks the f0 bias (a triode MOS), or the peak gain against code stated in the datasheet
+     - open; for the datasheet
+   * - B
+     - With the loop NMOS in weak inversion, Q at Q code 0 depends on the f0 code: 14.6 at code 0, 5.3 at code 87 and 2.6 at code 511 (ff_cold). The step bench runs at code 511, the lowest Q of Q code 0, so the highest-Q settings are not shown stable.
+     - low
+     - restate the Q law in the datasheet and add a step case at the highest Q (low f0 code, Q code 0, ff_cold) with its window scaled to Q/f0
+     - open, in the pending list
+
+Changes D, F and G held on every case worked: the cascodes keep at least 0.43 V at 58 uA, the output compliance of vmid +-0.5 V moves the gain by 1% or less, the filter starts from the supply ramp at both slow corners, and the trim and range rows hold at the crossings that were tried (ss MOS with bcs passives, ff MOS with wcs passives).
