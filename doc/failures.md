@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and its fix. Figures are schematic figures at the typical corner unless a corner is named.
+Each entry gives what failed, its cause and its fix. Figures are schematic figures at the typical corner unless a corner is named. Block figures come from the block benches (`make blocks`, or `signoff sim` of one block bench), and filter figures from `signoff sim signoff/dietune.toml` of the named sign-off bench.
 
 ## CCCDBA
 
