@@ -48,6 +48,14 @@ Each entry gives what failed, its cause and its fix. Figures are schematic figur
 
 **Q of 1.14 at the architecture's nominal Q code 15.** X1's p terminal (4.55 kohm at 10 uA) was not drawn like the CCCDBA loops (3.3 kohm), so Q = (R_p1 + R_w)/R_2 was about 1.2 before the excess phase. The nominal Q code was re-centred to 23 for the first integration, and back to 15 once X1's loop was redrawn (see above).
 
+## Benches and measurements
+
+**Ringing of 1.08% at tt from a settled output.** The step bench judged the band-pass against its level before the step, and the band-pass settles about 9 nA away from it (its DC gain is not exactly zero), so a static shift read as ringing. The ringing is now half the peak-to-peak swing inside the 10 to 12 us window, against the first swing, and the shift is printed apart as `settled_shift_na`.
+
+**Two zero-phase crossings at f0 code 0.** At code 0 (f0 near 26 kHz) the mirror lag turns the band-pass phase through zero again near 3.5 MHz, where the output is 50 dB down, and the measurement refused the sweep. Only the pass band (within 6 dB of the peak) is now searched; a pytest case holds such a sweep.
+
+**Headroom table cut short.** ngspice's `show` truncates instance names to 20 characters and lists capacitors with unreadable values, so the range bench could not name devices. The bench now walks the netlist hierarchy and prints VDS - Vdsat of every MOS by its full path.
+
 ## Open misses and their attempts
 
 **Shape error (limit 15%).** The lag of the output paths grows with frequency and is largest near 4 f0, on the high-pass, band-stop and all-pass outputs, whose sums mix the input copy of X0, the band-pass copies of X1 and the summers.
