@@ -52,7 +52,7 @@ Each entry gives what failed, its cause and its fix. Figures are schematic figur
 
 **Ringing of 1.08% at tt from a settled output.** The step bench judged the band-pass against its level before the step, and the band-pass settles about 9 nA away from it (its DC gain is not exactly zero), so a static shift read as ringing. The ringing is now half the peak-to-peak swing inside the 10 to 12 us window, against the first swing, and the shift is printed apart as `settled_shift_na`.
 
-**Two zero-phase crossings at f0 code 0.** At code 0 (f0 near 26 kHz) the mirror lag turns the band-pass phase through zero again near 3.5 MHz, where the output is 50 dB down, and the measurement refused the sweep. Only the pass band (within 6 dB of the peak) is now searched; a pytest case holds such a sweep.
+**Two zero-phase crossings at f0 code 0.** At code 0 (f0 near 26 kHz) the mirror lag turns the band-pass phase through zero again near 3.5 MHz, where the output is about 47 dB down, and the measurement refused the sweep. Only the pass band (within 6 dB of the peak) is now searched; a pytest case holds such a sweep.
 
 **Headroom table cut short.** ngspice's `show` truncates instance names to 20 characters and lists capacitors with unreadable values, so the range bench could not name devices. The bench now walks the netlist hierarchy and prints VDS - Vdsat of every MOS by its full path.
 
