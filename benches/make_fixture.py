@@ -41,8 +41,23 @@ def fixture():
             start = f"{{powered*vdd*{bit(param, k)}}}"
             lines.append(f"v{name}{k} d{name}{k} 0 pwl(0 {start} {{tcode}} {start} {{tcode+1n}} {level})")
             lines.append(f"r{name}{k} d{name}{k} {name}{k} 1k")
-    lines += ["", "* outputs held at vmid"]
-    lines += [f"v{out[1:]} {out} vmid dc 0" for out in OUTPUTS]
+    lines += [
+        "",
+        "* next stage of each output, a class-AB current input (the summer's input loop) on a",
+        "* supply of its own, so that vsupply reads the IP alone; the pin carries 100 fF of",
+        "* wiring and 100 fF of probe pad, and the meter reads the current that the next stage takes",
+        "vloadsupply vddload 0 pwl(0 {vdd*powered} {ramp} {vdd})",
+    ]
+    for out in OUTPUTS:
+        name = out[1:]
+        lines += [
+            f"xcw_{name} {out} 0 cparasitic c=200f",
+            f"v{name} {out} {name}_in dc 0",
+            f"i{name}_bias vddload {name}_ib dc 10u",
+            f"r{name}_bias vddload {name}_ib 10meg",
+            f"x{name}_load {name}_in {name}_out {name}_ib vddload 0 vmid summer",
+            f"v{name}_out {name}_out vmid dc 0",
+        ]
     pins = " ".join([f"f0c{k}" for k in range(9)] + [f"qc{k}" for k in range(5)])
     lines += ["", f"xdut iin {' '.join(OUTPUTS)} iref {pins} vdd 0 vmid dietune", ""]
     return "\n".join(lines)
