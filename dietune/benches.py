@@ -1,9 +1,10 @@
-"""Command benches that search over codes: the trim procedure and the tuning range."""
+"""Command benches that search over codes, or that judge the filter at the code the trim picks."""
 
+import math
 import re
 import sys
 
-from . import measure, trim
+from . import measure, post, trim
 from .sim import Filter, SimulationError
 
 RANGE_LOW_HZ = 600e3
@@ -118,7 +119,113 @@ def run_range(simulator):
     return figures
 
 
-BENCHES = {"trim": run_trim, "range": run_range}
+def worse(cases, name):
+    """The case with the largest figure of that name, and the figure; a case without it fails."""
+    if not cases:
+        raise measure.MeasurementError("no case to judge")
+    for case, figures in cases.items():
+        value = figures.get(name)
+        if value is None or not math.isfinite(value):
+            raise measure.MeasurementError(f"{name} missing or not finite at {case}")
+    case = max(cases, key=lambda key: cases[key][name])
+    return case, cases[case][name]
+
+
+def judged_codes(readings):
+    """The nominal f0 code and the code the trim procedure picks at this corner, at the nominal Q code."""
+    code, f0, _ = trim.trim(readings.f0)
+    print(f"trim: code {code}, f0 {f0 / 1e3:.2f} kHz")
+    return {"nominal": trim.NOMINAL_F0_CODE, "trimmed": code}
+
+
+def judge(cases, codes, name):
+    """Print each case's figures, then the worse case's figure under the row's name."""
+    figures = {}
+    for case, values in cases.items():
+        for key, value in values.items():
+            figures[f"{key}_{case}"] = value
+    case, value = worse(cases, name)
+    print(f"worse case: {case}, f0 code {codes[case]}")
+    figures[name] = value
+    figures["trimmed_code"] = codes["trimmed"]
+    return figures
+
+
+def run_ac(simulator):
+    readings = Readings(simulator)
+    codes = judged_codes(readings)
+    cases = {}
+    for case, code in codes.items():
+        freq, responses = readings.response(code)
+        cases[case] = post.shape(freq, responses)
+    return judge(cases, codes, "shape_error_pct")
+
+
+def run_thd(simulator, frequency=200e3, amplitude=10e-6, periods=2):
+    codes = judged_codes(Readings(simulator))
+    cases = {}
+    for case, code in codes.items():
+        # settle for 10 us, then two periods of 200 kHz are read
+        source = f"isrc vmid iin dc 0 sin(0 {amplitude:g} {frequency:g} 2u)"
+        time, vectors = simulator.transient(f"thd_{code}", code, trim.NOMINAL_Q_CODE, source,
+                                            stop=22e-6, step=2e-9, vectors=["lp"], start=10e-6)
+        cases[case] = {"lp_thd_pct": measure.thd_pct(time, vectors["lp"], frequency, periods),
+                       "lp_amplitude_ua": 1e6 * measure.tone_amplitude(time, vectors["lp"], frequency, periods)}
+    return judge(cases, codes, "lp_thd_pct")
+
+
+def run_noise(simulator):
+    codes = judged_codes(Readings(simulator))
+    cases = {case: {"bp_noise_na": simulator.noise(code, trim.NOMINAL_Q_CODE)} for case, code in codes.items()}
+    return judge(cases, codes, "bp_noise_na")
+
+
+STEP_START = 2e-6
+STEP_WINDOW = (10e-6, 12e-6)
+
+
+def decay_time(f0, q):
+    """Time constant of the envelope of a second-order response, Q/(pi f0)."""
+    return q / (math.pi * f0)
+
+
+def run_step(simulator, amplitude=5e-6):
+    """Ringing at f0 code 511 and Q code 0 in the fixed window, and at the highest Q that the
+    codes allow (f0 code 0, Q code 0) in a window scaled by the ratio of the envelope times.
+
+    Each case is stepped by the same fraction of its f0 current (5 uA at code 511). At code 0
+    the f0 current is 0.11 uA, and a 5 uA step there drives the loops far outside their
+    class-AB range, which is a large-signal case and not the stability that this row judges.
+    """
+    cases, figures = {}, {}
+    fast = (HIGHEST_CODE, 0)
+    slow = (0, 0)
+    freq, responses = simulator.ac(*fast)
+    fast_tau = decay_time(measure.zero_phase_frequency(freq, responses["bp"]),
+                          measure.q_from_bandwidth(freq, responses["bp"]))
+    freq, responses = simulator.ac(*slow, start=100, stop=1e6)
+    slow_f0 = measure.zero_phase_frequency(freq, responses["bp"])
+    slow_q = measure.q_from_bandwidth(freq, responses["bp"])
+    scale = decay_time(slow_f0, slow_q) / fast_tau
+    figures.update({"highest_q": slow_q, "highest_q_f0_khz": slow_f0 / 1e3, "window_scale": scale})
+    for case, codes, stretch in (("fast", fast, 1.0), ("high_q", slow, scale)):
+        size = amplitude * (codes[0] + 1) / (HIGHEST_CODE + 1)
+        source = f"isrc vmid iin dc 0 pulse(0 {size:g} {STEP_START:g} 1n 1n 1 2)"
+        window = tuple(STEP_START + stretch * (edge - STEP_START) for edge in STEP_WINDOW)
+        time, vectors = simulator.transient(f"step_{codes[0]}_{codes[1]}", *codes, source,
+                                            stop=window[1], step=5e-9 * stretch, vectors=["bp"])
+        cases[case] = post.ringing(time, vectors["bp"], STEP_START, window)
+    case, value = worse(cases, "ring_pct")
+    for name, values in cases.items():
+        for key, figure in values.items():
+            figures[f"{key}_{name}"] = figure
+    print(f"worse case: {case}")
+    figures["ring_pct"] = value
+    return figures
+
+
+BENCHES = {"trim": run_trim, "range": run_range, "ac": run_ac, "thd": run_thd, "noise": run_noise,
+           "step": run_step}
 
 
 def main(argv=None):

@@ -15,7 +15,8 @@ def read_wrdata(path, columns):
     """Read an ngspice wrdata file.
 
     Each vector takes a scale column and one value column, or two (real, imaginary)
-    where complex is set. Returns the scale and a dict of the named vectors.
+    where complex is set. A record of fewer than two rows is refused unless rows names a
+    smaller count (a single-frequency ac run). Returns the scale and a dict of the named vectors.
     """
     try:
         raw = np.loadtxt(path, ndmin=2)
@@ -23,7 +24,7 @@ def read_wrdata(path, columns):
         raise MeasurementError(f"cannot read {path}: {error}") from error
     width = 3 if columns.get("complex") else 2
     names = columns["names"]
-    if raw.shape[0] < 2 or raw.shape[1] != width * len(names):
+    if raw.shape[0] < columns.get("rows", 2) or raw.shape[1] != width * len(names):
         raise MeasurementError(f"{path}: {raw.shape[1]} columns, {width * len(names)} expected for {names}")
     if not np.all(np.isfinite(raw)):
         raise MeasurementError(f"{path}: values that are not finite")

@@ -18,6 +18,10 @@ def folder():
 
 def ac(run):
     freq, responses = measure.read_wrdata(run / "ac.txt", {"names": OUTPUTS, "complex": True})
+    return shape(freq, responses)
+
+
+def shape(freq, responses):
     problems = measure.check_signs(freq, responses)
     f0 = measure.zero_phase_frequency(freq, responses["bp"])
     q = measure.q_from_bandwidth(freq, responses["bp"])
@@ -36,33 +40,50 @@ def thd(run, frequency=200e3, periods=2):
 
 
 def tran(run, frequency=1e6, periods=4, source_amplitude=5e-6, idle=(20e-6, 25e-6)):
+    """Idle current, and each output's tone against the ideal biquad and against its own small-signal response.
+
+    At 1 MHz the ideal biquad of f0 1 MHz and Q 1 has unity magnitude on every output, so the
+    tone error is the tone against the source amplitude. The start-up error compares the tone
+    after the supply ramp with the ac response of the same netlist, written after the transient.
+    """
     names = ["supply", "lp", "bp", "hp", "ap"]
     time, vectors = measure.read_wrdata(run / "tran.txt", {"names": names})
+    _, small_signal = measure.read_wrdata(run / "tran_ac.txt", {"names": names[1:], "complex": True, "rows": 1})
     window = (time >= idle[0]) & (time <= idle[1])
     if window.sum() < 10:
         raise measure.MeasurementError("idle window holds fewer than ten points")
     idle_current = -float(np.trapezoid(vectors["supply"][window], time[window]) / (idle[1] - idle[0]))
     figures = {"idd_ua": idle_current * 1e6}
-    worst = 0.0
+    tone_worst = startup_worst = 0.0
     for name in names[1:]:
         amplitude = measure.tone_amplitude(time, vectors[name], frequency, periods)
-        if amplitude <= 0:
+        expected = abs(complex(small_signal[name][0])) * source_amplitude
+        if amplitude <= 0 or expected <= 0:
             raise measure.MeasurementError(f"no tone at {name}")
-        error = 20 * math.log10(amplitude / source_amplitude)
-        figures[f"{name}_tone_db"] = error
-        worst = max(worst, abs(error))
-    figures["tone_error_db"] = worst
+        tone = 20 * math.log10(amplitude / source_amplitude)
+        startup = 20 * math.log10(amplitude / expected)
+        figures[f"{name}_tone_db"] = tone
+        figures[f"{name}_startup_db"] = startup
+        tone_worst = max(tone_worst, abs(tone))
+        startup_worst = max(startup_worst, abs(startup))
+    figures["tone_error_db"] = tone_worst
+    figures["startup_error_db"] = startup_worst
     return figures
 
 
 def step(run, start=2e-6, window=(10e-6, 12e-6)):
+    time, vectors = measure.read_wrdata(run / "step.txt", {"names": ["bp"]})
+    return ringing(time, vectors["bp"], start, window)
+
+
+def ringing(time, bp, start, window):
     """Ringing left in the window as half its peak-to-peak, against the first swing.
 
     The band-pass settles a few nA away from its level before the step (its DC gain is not
     exactly zero), so the window is judged on its own swing, not against the old level.
     """
-    time, vectors = measure.read_wrdata(run / "step.txt", {"names": ["bp"]})
-    bp = vectors["bp"]
+    time = np.asarray(time, dtype=float)
+    bp = np.asarray(bp, dtype=float)
     before = time < start
     if before.sum() < 3 or time[-1] < window[1] * (1 - 1e-6):
         raise measure.MeasurementError("step record does not cover the quiet start and the ringing window")

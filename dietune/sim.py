@@ -73,6 +73,39 @@ class Filter:
             raise SimulationError(str(error)) from error
         return freq, vectors
 
+    def noise(self, f0code, qcode, start=1e3, stop=10e6):
+        """Band-pass output noise current by .noise, source impedance attached, in nA rms."""
+        name = f"noise_{f0code}_{qcode}"
+        # ngspice's noise analysis takes a voltage output, so the band-pass current in vbp is
+        # read as 1 V per A by a probe at the bench's own output load, outside the IP
+        body = "\n".join([
+            "isrc vmid iin dc 0 ac 1",
+            "hprobe nbp 0 vbp 1",
+            ".control",
+            f"noise v(nbp) isrc dec 20 {start:g} {stop:g}",
+            "setplot noise2",
+            "let bp_noise_na = onoise_total * 1e9",
+            'echo "bp_noise_na = $&bp_noise_na"',
+            ".endc",
+        ])
+        log = self.run(name, self.deck(f"dietune band-pass noise, f0 code {f0code}, Q code {qcode}", f0code, qcode, body))
+        return printed(log, "bp_noise_na")
+
+    def transient(self, name, f0code, qcode, source, stop, step, vectors, start=0.0):
+        """A transient of the powered filter driven by the Norton source line given, recording the outputs named."""
+        body = "\n".join([
+            source,
+            ".control",
+            f"tran {step:g} {stop:g} {start:g} {step:g}",
+            f"wrdata {name}.txt " + " ".join(f"i({OUTPUT_SOURCES[vector]})" for vector in vectors),
+            ".endc",
+        ])
+        self.run(name, self.deck(f"dietune transient, f0 code {f0code}, Q code {qcode}", f0code, qcode, body))
+        try:
+            return read_wrdata(self.folder / f"{name}.txt", {"names": list(vectors)})
+        except MeasurementError as error:
+            raise SimulationError(str(error)) from error
+
     def margins(self, f0code, qcode):
         """VDS - Vdsat of every MOS in the filter at an operating point, in V, by instance path."""
         name = f"op_{f0code}_{qcode}"
@@ -99,6 +132,20 @@ class Filter:
         if missing:
             raise SimulationError(f"{len(missing)} devices gave no margin, {sorted(missing)[0]} among them")
         return margins
+
+
+def printed(log, name):
+    """The value of the one line 'name = number' in a log; none, several or a garbled one fail."""
+    values = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+    if len(values) != 1:
+        raise SimulationError(f"{len(values)} lines '{name} = ...' in the log, one expected")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise SimulationError(f"unparsed value of {name}: {values[0]}") from None
+    if value != value:
+        raise SimulationError(f"{name} is not a number")
+    return value
 
 
 def subcircuits(texts):

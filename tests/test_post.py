@@ -40,7 +40,7 @@ def tone(t, amplitude, frequency=1e6):
     return amplitude * np.sin(2 * np.pi * frequency * t)
 
 
-def write_tran(folder, amplitudes, idle_ua=900.0):
+def write_tran(folder, amplitudes, idle_ua=900.0, small_signal=(1.0, 1.0, 1.0, 1.0)):
     t = np.linspace(0, 40e-6, 8001)
     on = t >= 25e-6
     supply = np.full_like(t, -idle_ua * 1e-6)
@@ -48,6 +48,10 @@ def write_tran(folder, amplitudes, idle_ua=900.0):
     for amplitude in amplitudes:
         rows += [t, np.where(on, tone(t, amplitude), 0.0)]
     np.savetxt(folder / "tran.txt", np.column_stack(rows))
+    columns = []
+    for gain in small_signal:
+        columns += [1e6, 0.0, -gain]
+    np.savetxt(folder / "tran_ac.txt", np.array([columns]))
 
 
 @pytest.mark.parametrize("spoiled", [0, 3])
@@ -59,6 +63,25 @@ def test_tran_picks_the_worst_tone(tmp_path, spoiled):
     figures = post.tran(tmp_path)
     assert figures["tone_error_db"] == pytest.approx(1.5, abs=0.01)
     assert figures["idd_ua"] == pytest.approx(900, rel=1e-6)
+
+
+@pytest.mark.parametrize("spoiled", [0, 3])
+def test_startup_against_the_small_signal_response(tmp_path, spoiled):
+    gains = [1.1, 0.9, 1.0, 1.05]
+    amplitudes = [5e-6 * gain for gain in gains]
+    amplitudes[spoiled] *= 10 ** (-2 / 20)
+    amplitudes[3 - spoiled] *= 10 ** (0.5 / 20)
+    write_tran(tmp_path, amplitudes, small_signal=gains)
+    figures = post.tran(tmp_path)
+    assert figures["startup_error_db"] == pytest.approx(2.0, abs=0.01)
+    assert figures[f"{post.OUTPUTS[[0, 1, 2, 4][spoiled]]}_startup_db"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_tran_without_its_small_signal_record_fails(tmp_path):
+    write_tran(tmp_path, [5e-6] * 4)
+    (tmp_path / "tran_ac.txt").unlink()
+    with pytest.raises(measure.MeasurementError):
+        post.tran(tmp_path)
 
 
 def test_tran_with_a_short_record_fails(tmp_path):
