@@ -1,10 +1,11 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/dietune.toml
 BENCHES := trim range dac ac thd noise tran step drift
 BLOCKS := cccdba_block cccda_block summer_block bias_block
 CORNER ?= tt
 
-.PHONY: all fixture gmid typical blocks test pytest signoff pending plots clean
+.PHONY: all fixture gmid typical blocks layout picture test pytest signoff pending plots clean
 
 all: typical
 
@@ -16,23 +17,35 @@ benches/fixture.spice benches/nominal.spice: benches/make_fixture.py dietune/tri
 tests/cases/garbled_ac.txt: tests/cases/make_cases.py dietune/measure.py
 	$(PYTHON) tests/cases/make_cases.py
 
+build/gds/cccdba.gds: layout/cccdba.py cells/cccdba.spice
+	$(PYTHON) layout/cccdba.py $@
+
+# the kit's rules LU.b and wide-metal spacing, by the project's own check
+layout: build/gds/cccdba.gds
+	$(PYTHON_EXE) layout/rules.py build/gds/cccdba.gds
+
+picture: doc/cccdba_layout.png
+
+doc/cccdba_layout.png: build/gds/cccdba.gds layout/picture.py
+	klayout -zz -rd gds=build/gds/cccdba.gds -rd png=$@ -r layout/picture.py
+
 gmid:
 	$(PYTHON) -m dietune.gmid --out build/gmid
 
 # every bench at one corner, for design work; a missed row is a result here, so the
 # run counts as done once its table is written
-typical: fixture
+typical: fixture build/gds/cccdba.gds
 	-signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --out build/typical
 	@test -s build/typical/spec/table.md && cat build/typical/spec/table.md
 
 # block benches at every corner, outside the sign-off rows
-blocks:
+blocks: build/gds/cccdba.gds
 	signoff sim $(CONFIG) $(BLOCKS) --corner tt,ss_cold,ss_hot,ff_cold --out build/blocks
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
@@ -45,7 +58,7 @@ pending:
 test: gmid pytest signoff pending
 
 # plots of the datasheet, from the typical run of the ac bench
-plots: fixture
+plots: fixture build/gds/cccdba.gds
 	-signoff sim $(CONFIG) ac --corner tt
 	$(PYTHON) -m dietune.plots
 

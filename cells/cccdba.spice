@@ -79,36 +79,4 @@ xpout_w2 wbottom pgate_w w2 w2 sg13_hv_pmos w=48u l=2u ng=4 as=12.7p ad=9.12p ps
 xwtop wtop wtop vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
 xwbottom wbottom wbottom vss vss sg13_hv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
 
-* wire estimates
-xcw_pbias pbias vss cparasitic c=10f
-xcw_ngate_p ngate_p vss cparasitic c=5f
-xcw_pgate_p pgate_p vss cparasitic c=5f
-xcw_top_p top_p vss cparasitic c=5f
-xcw_bottom_p bottom_p vss cparasitic c=5f
-xcw_topturn_p topturn_p vss cparasitic c=8f
-xcw_bottomturn_p bottomturn_p vss cparasitic c=8f
-xcw_ngate_n ngate_n vss cparasitic c=5f
-xcw_pgate_n pgate_n vss cparasitic c=5f
-xcw_top_n top_n vss cparasitic c=8f
-xcw_bottom_n bottom_n vss cparasitic c=8f
-xcw_ngate_w ngate_w vss cparasitic c=8f
-xcw_pgate_w pgate_w vss cparasitic c=8f
-xcw_tapcasc tapcasc vss cparasitic c=3f
-xcw_bottomcasc_p bottomcasc_p vss cparasitic c=3f
-xcw_inv1casc inv1casc vss cparasitic c=3f
-xcw_inv2casc inv2casc vss cparasitic c=3f
-xcw_zcasc_p zcasc_p vss cparasitic c=3f
-xcw_zcasc_n zcasc_n vss cparasitic c=3f
-xcw_p p vss cparasitic c=5f
-xcw_n n vss cparasitic c=5f
-xcw_z z vss cparasitic c=10f
-xcw_wtop wtop vss cparasitic c=5f
-xcw_wbottom wbottom vss cparasitic c=5f
-xcw_w1 w1 vss cparasitic c=5f
-xcw_w2 w2 vss cparasitic c=5f
-xcw_pinv1 pinv1 vss cparasitic c=5f
-xcw_pinv2 pinv2 vss cparasitic c=5f
-xcw_ib ib vss cparasitic c=10f
-xcw_ibref ibref vss cparasitic c=10f
-
 .ends cccdba

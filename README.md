@@ -27,7 +27,7 @@ The circuit is the two-CCCDBA, two-CCCDA, two-grounded-capacitor biquad of Tsuku
 
 ## Results
 
-Figures from `signoff run signoff/dietune.toml` as `make test` runs it, on the schematic (no layout is extracted yet), at the four corners of the specification (tt; ss at 3.0 V, 0 and 70 C; ff at 3.6 V, 0 C), with fixed-seed mismatch where a row asks for it.
+Figures from `signoff run signoff/dietune.toml` as `make test` runs it, on the schematic, before the CCCDBA core was drawn, at the four corners of the specification (tt; ss at 3.0 V, 0 and 70 C; ff at 3.6 V, 0 C), with fixed-seed mismatch where a row asks for it.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
@@ -52,6 +52,23 @@ Figures from `signoff run signoff/dietune.toml` as `make test` runs it, on the s
 
 The untrimmed f0 at the nominal codes runs from 810 kHz (ss_hot) to 1197 kHz (ff_cold), and the trim lands within 0.2% of 1.0 MHz at every corner (schematic, same run). Every row that is not met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. The response at the typical corner is drawn in `doc/response_tt.png` (`make plots`, schematic).
 
+## CCCDBA layout
+
+The CCCDBA core is drawn by `layout/cccdba.py` (gdstk) as one flat cell of 158 x 152 um in eight rows of folded sg13_hv devices, NMOS below and PMOS above, picture in `doc/cccdba_layout.png`. The script reads every device size and connection from `cells/cccdba.spice` and keeps only the placement groups and the order of the rows. Each loop pair and each mirror with its copies is interdigitated about a common centroid, with a dummy finger at each end of its row, and the bias and feed mirrors are split over two rows. Every PMOS group with its own source sits in its own n-well tied to that source, and a substrate tie strip runs between the rows. A new or renamed device stops the script until it is given a group.
+
+Drain and source columns rise on Metal1 to Metal2 tracks above their row, gates drop to tracks below it, and nets that join rows run on Metal3. The ports are labelled on their Metal3 lines. The netlist carries no wire estimates, because every bench of the filter simulates the extraction of the drawn core (C only).
+
+`signoff/cccdba.toml` carries DRC, LVS and the extraction, and one row on the core alone: the complex error of the p-to-z and n-to-minus-z current transfers at 1 MHz and 10 uA of f0 bias, with z held at vmid, p and n driven from 100 kohm in parallel with 1 pF, and w1 and w2 loaded by a second CCCDBA (`benches/cccdba.sp`). From `signoff run signoff/cccdba.toml` on the extracted layout:
+
+| corner | p to z | n to -z | limit |
+|---|---|---|---|
+| tt | 5.35% | 2.65% | 12% |
+| ss_cold | 5.23% | 2.60% | 12% |
+| ss_hot | 5.82% | 2.88% | 12% |
+| ff_cold | 5.05% | 2.51% | 12% |
+
+`make layout` draws the core into build/gds/cccdba.gds and runs `layout/rules.py`, the project's own check of two of the kit's rules (LU.b, and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2), which must report no violation.
+
 ## Use
 
 ```
@@ -70,6 +87,7 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 | cells | one hand-written SPICE subcircuit a block (cccdba, cccda, summer, bias) and the top level dietune.spice |
 | benches | the sign-off decks, the shared fixture (written by make_fixture.py) and the block benches under blocks/ |
 | dietune | Python: gm/ID tables, measurements, the trim procedure, the command benches and their posts |
-| signoff | the configuration, the copy of the locked limits and the pending list |
+| layout | the gdstk script of the CCCDBA core, its picture script and the project's own rule check |
+| signoff | the configurations, the copies of the locked limits and the pending list |
 | tests | pytest, with the project's own cases in tests/cases |
 | doc | design review table, failure notes, plots |
