@@ -5,7 +5,7 @@ BENCHES := trim range dac ac thd noise tran step drift
 BLOCKS := cccdba_block cccda_block summer_block bias_block
 CORNER ?= tt
 
-.PHONY: all fixture gmid typical blocks layout picture test pytest signoff pending plots clean
+.PHONY: all fixture gmid typical blocks crossings mismatch layout picture test pytest signoff pending plots clean
 
 all: typical
 
@@ -41,6 +41,20 @@ typical: fixture build/gds/cccdba.gds
 # block benches at every corner, outside the sign-off rows
 blocks: build/gds/cccdba.gds
 	signoff sim $(CONFIG) $(BLOCKS) --corner tt,ss_cold,ss_hot,ff_cold --out build/blocks
+
+# each block's bench and the trim and range benches at the crossings of the ranges; a
+# missed figure is a result here, so the record is written whatever the benches print
+CROSSINGS := ss_cold,ff_hot_3v0,ss_hot_bcs,ff_cold_wcs
+crossings: fixture build/gds/cccdba.gds
+	-signoff sim benches/crossings.toml $(BLOCKS) trim range --corner $(CROSSINGS) --out build/crossings
+	$(PYTHON) -m dietune.records crossings build/crossings/spec --corners $(CROSSINGS) --out doc/crossings.md \
+		--run "signoff sim benches/crossings.toml $(BLOCKS) trim range --corner $(CROSSINGS)"
+
+# 30 fixed-seed mismatch samples at tt of the untrimmed f0, the trimmed peak gain and the offsets
+mismatch: fixture build/gds/cccdba.gds
+	-signoff sim $(CONFIG) trim offset --samples 30 --corner tt --out build/mismatch
+	$(PYTHON) -m dietune.records mismatch build/mismatch/spec --out doc/mismatch.md \
+		--run "signoff sim $(CONFIG) trim offset --samples 30 --corner tt"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -85,6 +85,7 @@ def smallest_margin(margins):
 def run_trim(simulator):
     readings = Readings(simulator)
     code, f0, steps = trim.trim(readings.f0)
+    untrimmed = dict(steps)[trim.NOMINAL_F0_CODE]
     for step_code, step_f0 in steps:
         print(f"reading: code {step_code} f0 {step_f0 / 1e3:.2f} kHz")
     return {
@@ -93,6 +94,7 @@ def run_trim(simulator):
         "bp_peak_db": readings.peak_db(code),
         "code": code,
         "f0_khz": f0 / 1e3,
+        "f0_untrimmed_khz": untrimmed / 1e3,
         "runs": simulator.runs,
     }
 

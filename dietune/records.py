@@ -1,0 +1,154 @@
+"""Records kept outside the sign-off run: the crossings of the ranges and the mismatch record."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+LOGS = ("run.log", "command.log")
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+def figures_of(folder):
+    """Every 'name = number' line that a run printed, from its deck or command log."""
+    logs = [folder / name for name in LOGS if (folder / name).is_file()]
+    if not logs:
+        raise RecordError(f"{folder}: no run log")
+    figures = {}
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = LINE.match(line)
+            if not match:
+                continue
+            name, text = match.groups()
+            try:
+                value = float(text)
+            except ValueError:
+                continue
+            if math.isfinite(value):
+                figures[name] = value
+    if not figures:
+        raise RecordError(f"{folder}: the run printed no figure")
+    return figures
+
+
+def runs(spec):
+    """Figures of every bench and run folder under a signoff sim output's spec folder."""
+    spec = Path(spec)
+    if not spec.is_dir():
+        raise RecordError(f"{spec} is missing")
+    found = {}
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            found.setdefault(bench.name, {})[run.name] = figures_of(run)
+    if not found:
+        raise RecordError(f"{spec} holds no run")
+    return found
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def crossings_table(found, corners):
+    lines = []
+    for bench, by_corner in found.items():
+        missing = [corner for corner in corners if corner not in by_corner]
+        if missing:
+            raise RecordError(f"{bench} has no run at {', '.join(missing)}")
+        names = sorted(set().union(*(by_corner[corner] for corner in corners)))
+        lines += [f"### {bench}", "", "| figure | " + " | ".join(corners) + " |",
+                  "|---|" + "---|" * len(corners)]
+        for name in names:
+            cells = [number(by_corner[corner][name]) if name in by_corner[corner] else "not printed"
+                     for corner in corners]
+            lines.append(f"| {name} | " + " | ".join(cells) + " |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def statistics(values):
+    if len(values) < 2:
+        raise RecordError("fewer than two samples")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, sigma, min(values), max(values)
+
+
+def mismatch_table(found, bench_figures):
+    """Mean, sigma and range of each figure over the samples (run folders named *_sample_N)."""
+    lines = ["| bench | figure | samples | mean | sigma | least | greatest |", "|---|---|---|---|---|---|---|"]
+    summary = {}
+    for bench, names in bench_figures.items():
+        samples = {run: figures for run, figures in found.get(bench, {}).items() if "_sample_" in run}
+        if not samples:
+            raise RecordError(f"{bench} has no mismatch sample")
+        for name in names:
+            values = [figures[name] for figures in samples.values() if name in figures]
+            if len(values) != len(samples):
+                raise RecordError(f"{bench}.{name} printed by {len(values)} of {len(samples)} samples")
+            mean, sigma, least, greatest = statistics(values)
+            summary[(bench, name)] = (mean, sigma)
+            lines.append(f"| {bench} | {name} | {len(values)} | {number(mean)} | {number(sigma)} | "
+                         f"{number(least)} | {number(greatest)} |")
+    return "\n".join(lines), summary
+
+
+def margin_sigmas(mean, sigma, low, high):
+    """Distance of the mean to the nearer limit, in sigmas."""
+    if sigma <= 0:
+        raise RecordError("sigma is not positive")
+    return min(mean - low, high - mean) / sigma
+
+
+MISMATCH_FIGURES = {
+    "trim": ["f0_untrimmed_khz", "bp_peak_db", "code", "f0_error_pct"],
+    "offset": ["lp_offset_na", "bp_offset_na", "hp_offset_na", "bs_offset_na", "ap_offset_na"],
+}
+
+
+HEADINGS = {
+    "crossings": "# Crossings of the ranges\n\nEach block's bench and the filter's trim and range benches at the crossings that the "
+                 "specification's ranges allow, outside the sign-off corners: slow and cold at 3.0 V, fast and hot at 3.0 V, "
+                 "and the passives at the end opposite to the transistors. Written by `make crossings` from the run "
+                 "`{run}`, on the schematic with the extracted CCCDBA core. Every figure that the benches print is "
+                 "kept, failures too.\n\n",
+    "mismatch": "# Mismatch record\n\nUntrimmed f0, band-pass peak gain at the trimmed code and the output offset "
+                "currents over fixed-seed mismatch samples at the typical corner. Written by `make mismatch` from the run "
+                "`{run}`, on the schematic with the extracted CCCDBA core.\n\n",
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", choices=["crossings", "mismatch"])
+    parser.add_argument("spec", help="the spec folder of a signoff sim run")
+    parser.add_argument("--corners", default="")
+    parser.add_argument("--out", help="document to write, with the run named in its first paragraph")
+    parser.add_argument("--run", default="", help="the command that made the spec folder")
+    args = parser.parse_args(argv)
+    try:
+        found = runs(args.spec)
+        if args.record == "crossings":
+            text = crossings_table(found, [corner for corner in args.corners.split(",") if corner])
+        else:
+            table, summary = mismatch_table(found, MISMATCH_FIGURES)
+            mean, sigma = summary[("trim", "bp_peak_db")]
+            text = (f"{table}\n\nThe band-pass peak gain at the trimmed code lies "
+                    f"{margin_sigmas(mean, sigma, -1.0, 1.0):.1f} sigma from the nearer of -1 dB and +1 dB.\n")
+        print(text)
+        if args.out:
+            Path(args.out).write_text(HEADINGS[args.record].format(run=args.run) + text)
+    except RecordError as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
