@@ -48,6 +48,8 @@ Each entry gives what failed, its cause and its fix. Figures are schematic figur
 
 **Q of 1.14 at the architecture's nominal Q code 15.** X1's p terminal (4.55 kohm at 10 uA) was not drawn like the CCCDBA loops (3.3 kohm), so Q = (R_p1 + R_w)/R_2 was about 1.2 before the excess phase. The nominal Q code was re-centred to 23 for the first integration, and back to 15 once X1's loop was redrawn (see above).
 
+**Limit cycle at f0 code 0 and Q code 0 after a 5 uA step.** At code 0 the f0 current is 0.11 uA and X1 carries 7 nA, so a 5 uA input step is 45 times the f0 current. The band-pass then falls into a sustained oscillation of about 6 uA at 59 kHz, against a small-signal f0 of 26 kHz and Q of 13.6 (tt, schematic with the extracted CCCDBA core, a 200 us transient of the step bench's deck). A 10 nA step decays. The step bench now steps each case by the same fraction of its f0 current (5 uA at code 511), which judges small-signal stability, and the large-signal case is listed in the pending list until the loops are shown to recover from it.
+
 ## Benches and measurements
 
 **Ringing of 1.08% at tt from a settled output.** The step bench judged the band-pass against its level before the step, and the band-pass settles about 9 nA away from it (its DC gain is not exactly zero), so a static shift read as ringing. The ringing is now half the peak-to-peak swing inside the 10 to 12 us window, against the first swing, and the shift is printed apart as `settled_shift_na`.
