@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/dietune.toml
 BENCHES := trim range dac ac thd noise tran step drift
-BLOCKS := cccdba_block cccda_block summer_block bias_block
+BLOCKS := cccdba_block cccda_block cccda_input_block summer_block bias_block
 CORNER ?= tt
 
 .PHONY: all fixture gmid typical blocks crossings mismatch layout picture test pytest signoff pending plots clean

@@ -12,7 +12,7 @@ xnmc pbias iref nmir vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36
 xpr pbias pbias vdd vdd sg13_hv_pmos w=26.4u l=8u ng=22 as=5.376p ad=5.016p ps=37.76u pd=34.76u
 
 * fixed outputs
-xpx0 ix0 pbias vdd vdd sg13_hv_pmos w=52.8u l=8u ng=44 as=10.39p ad=10.03p ps=72.52u pd=69.52u
+xpx0 ix0 pbias vdd vdd sg13_hv_pmos w=26.4u l=8u ng=22 as=5.376p ad=5.016p ps=37.76u pd=34.76u
 xps1 is1 pbias vdd vdd sg13_hv_pmos w=26.4u l=8u ng=22 as=5.376p ad=5.016p ps=37.76u pd=34.76u
 xps2 is2 pbias vdd vdd sg13_hv_pmos w=26.4u l=8u ng=22 as=5.376p ad=5.016p ps=37.76u pd=34.76u
 xps3 is3 pbias vdd vdd sg13_hv_pmos w=26.4u l=8u ng=22 as=5.376p ad=5.016p ps=37.76u pd=34.76u
@@ -89,18 +89,18 @@ xsa if0a vss da da sg13_hv_pmos w=32u l=0.4u ng=4 as=8.48p ad=6.08p ps=50.12u pd
 xpb db pf vdd vdd sg13_hv_pmos w=32u l=4u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 xsb if0b vss db db sg13_hv_pmos w=32u l=0.4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
-* Q DAC, units of I_f0/16
-xquon qdon pf vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Q DAC, units of I_f0/32, because X1 is half a cccdba loop
+xquon qdon pf vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=4.68u pd=4.68u
 xqson iq vss qdon qdon sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xqu0 qd0 pf vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xqu0 qd0 pf vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=4.68u pd=4.68u
 xqs0 iq qn0 qd0 qd0 sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xqu1 qd1 pf vdd vdd sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xqu1 qd1 pf vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.38p ps=9.36u pd=4.76u
 xqs1 iq qn1 qd1 qd1 sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xqu2 qd2 pf vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xqu2 qd2 pf vdd vdd sg13_hv_pmos w=4u l=4u ng=2 as=1.06p ad=0.76p ps=14.12u pd=9.52u
 xqs2 iq qn2 qd2 qd2 sg13_hv_pmos w=8u l=0.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xqu3 qd3 pf vdd vdd sg13_hv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xqu3 qd3 pf vdd vdd sg13_hv_pmos w=8u l=4u ng=4 as=1.82p ad=1.52p ps=23.64u pd=19.04u
 xqs3 iq qn3 qd3 qd3 sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xqu4 qd4 pf vdd vdd sg13_hv_pmos w=32u l=4u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+xqu4 qd4 pf vdd vdd sg13_hv_pmos w=16u l=4u ng=8 as=3.34p ad=3.04p ps=42.68u pd=38.08u
 xqs4 iq qn4 qd4 qd4 sg13_hv_pmos w=32u l=0.4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * wire load estimate

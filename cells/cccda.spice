@@ -1,76 +1,59 @@
-* current-controlled current differencing amplifier
+* current-controlled current differencing amplifier, damping copy (X1)
 
+* X1 is drawn as half of the cccdba p loop and runs at half the f0 current, so R_p is
+* twice a cccdba terminal at every f0 code; the n pin is a port only
 .subckt cccda p n zp1 zp2 zp3 zp4 zp5 zp6 ib vdd vss vmid
 
-* bias reference, gm/id 14, l 4u for flicker and output resistance
-* the upper diode sets the nmos cascode gate at ib
-xbiastop ib ib ibref vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
-xbias ibref ibref vss vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
+* bias reference, half the cccdba's, gm/id 14 at l 4u
+xbiastop ib ib ibref vss sg13_hv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+xbias ibref ibref vss vss sg13_hv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 
-* pmos reference at the full ib, gm/id 15, as in the cccdba
-* a quarter-current reference puts four times its noise into the feeds
-xtap tapcasc ibref vss vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
-xtapcasc pbias ib tapcasc vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
-xpref pbias pbias vdd vdd sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
+* pmos reference at 4 ib: its noise reaches the loop outputs scaled by 1/4
+xtap tapcasc ibref vss vss sg13_hv_nmos w=160u l=4u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
+xtapcasc pbias ib tapcasc vss sg13_hv_nmos w=160u l=4u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
+xpref pbias pbias vdd vdd sg13_hv_pmos w=320u l=2u ng=32 as=63.8p ad=60.8p ps=353u pd=332u
 
-* p terminal loop, drawn exactly as the cccdba p loop, because the q law needs R_p
-* equal to a cccdba terminal at the same current
-* loop nmos gm/id 17 (vsb 1.5 V table) so that its feed keeps 0.1 V above vdsat at 58 uA, 3.0 V and ss
-* loop pmos gm/id 10, feeds gm/id 15, l 2u or more for flicker
-xfeed_p ngate_p pbias vdd vdd sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
-xndiode_p ngate_p ngate_p vmid vss sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
-xsink_p pgate_p ibref vss vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
-xpdiode_p pgate_p pgate_p vmid vmid sg13_hv_pmos w=48u l=2u ng=4 as=12.7p ad=9.12p ps=74.1u pd=49.5u
-xnout_p top_p ngate_p p vss sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
-xpout_p bottom_p pgate_p p p sg13_hv_pmos w=48u l=2u ng=4 as=12.7p ad=9.12p ps=74.1u pd=49.5u
+* p terminal loop, half the cccdba loop; loop nmos gm/id 17, loop pmos gm/id 10
+* diodes, feed and sink at 4 times the output pair, so their noise reaches p scaled by 1/4
+xfeed_p ngate_p pbias vdd vdd sg13_hv_pmos w=320u l=2u ng=32 as=63.8p ad=60.8p ps=353u pd=332u
+xndiode_p ngate_p ngate_p vmid vss sg13_hv_nmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145u pd=125u
+xsink_p pgate_p ibref vss vss sg13_hv_nmos w=160u l=4u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
+xpdiode_p pgate_p pgate_p vmid vmid sg13_hv_pmos w=96u l=2u ng=8 as=21.8p ad=18.2p ps=124u pd=99u
+xnout_p top_p ngate_p p vss sg13_hv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.4u pd=41.4u
+xpout_p bottom_p pgate_p p p sg13_hv_pmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.4u pd=24.8u
 
-* p loop mirrors, one copy each, which drive -I_p into n
-* gm/id 10 at 10 uA is the lowest that keeps the loop outputs 0.1 V above vdsat at 58 uA and 3.0 V
-* pmos l 0.6u for speed, nmos l 2u for flicker with its copy cascoded to the diode vds
-xtop_p top_p top_p vdd vdd sg13_hv_pmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xtopcopy_p n top_p vdd vdd sg13_hv_pmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xbottom_p bottom_p bottom_p vss vss sg13_hv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u
-xbottomcopy_p bottomcasc_p bottom_p vss vss sg13_hv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u
-xbottomcasc_p n ib bottomcasc_p vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+* loop mirrors, one copy each into the turn stage
+* the widest that keep the loop outputs 0.1 V above vdsat at 29 uA (code 511)
+xtop_p top_p top_p vdd vdd sg13_hv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.7u pd=18.7u
+xtopcopy_p turnin_n top_p vdd vdd sg13_hv_pmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.7u pd=18.7u
+xbottom_p bottom_p bottom_p vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xbottomcopy_p bottomcasc_p bottom_p vss vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xbottomcasc_p turn_p ib bottomcasc_p vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-* n terminal loop, l 1u to keep the time constant at n short
-* its noise stays inside the loop while n is open or fed from 100 kohm
-xfeed_n ngate_n pbias vdd vdd sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
-xndiode_n ngate_n ngate_n vmid vss sg13_hv_nmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u
-xsink_n pgate_n ibref vss vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
-xpdiode_n pgate_n pgate_n vmid vmid sg13_hv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
-xnout_n top_n ngate_n n vss sg13_hv_nmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u
-xpout_n bottom_n pgate_n n n sg13_hv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
+* turn stage, gm/id 6 to 7 at 5 uA
+* the nmos diode is cascoded like its copies, so diode and copies share one vds
+xturncasc_n turnin_n ib turnmid_n vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xturn_n turnmid_n turnin_n vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xturn_p turn_p turn_p vdd vdd sg13_hv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
-* output mirrors, sized as the p loop mirrors, nmos copies cascoded from ib
-xtop_n top_n top_n vdd vdd sg13_hv_pmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xbottom_n bottom_n bottom_n vss vss sg13_hv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u
-xztop1 zp1 top_n vdd vdd sg13_hv_pmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xzbottom1 zcasc1 bottom_n vss vss sg13_hv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u
-xzcasc1 zp1 ib zcasc1 vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xztop2 zp2 top_n vdd vdd sg13_hv_pmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xzbottom2 zcasc2 bottom_n vss vss sg13_hv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u
-xzcasc2 zp2 ib zcasc2 vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xztop3 zp3 top_n vdd vdd sg13_hv_pmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xzbottom3 zcasc3 bottom_n vss vss sg13_hv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u
-xzcasc3 zp3 ib zcasc3 vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xztop4 zp4 top_n vdd vdd sg13_hv_pmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xzbottom4 zcasc4 bottom_n vss vss sg13_hv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u
-xzcasc4 zp4 ib zcasc4 vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xztop5 zp5 top_n vdd vdd sg13_hv_pmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xzbottom5 zcasc5 bottom_n vss vss sg13_hv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u
-xzcasc5 zp5 ib zcasc5 vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xztop6 zp6 top_n vdd vdd sg13_hv_pmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
-xzbottom6 zcasc6 bottom_n vss vss sg13_hv_nmos w=14u l=2u ng=2 as=4.76p ad=2.66p ps=29.4u pd=14.8u
-xzcasc6 zp6 ib zcasc6 vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+* outputs, +I_p each; zp1 carries no copy
+xztop2 zp2 turn_p vdd vdd sg13_hv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xzbottom2 zcasc2 turnin_n vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xzcasc2 zp2 ib zcasc2 vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xztop3 zp3 turn_p vdd vdd sg13_hv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xzbottom3 zcasc3 turnin_n vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xzcasc3 zp3 ib zcasc3 vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xztop4 zp4 turn_p vdd vdd sg13_hv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xzbottom4 zcasc4 turnin_n vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xzcasc4 zp4 ib zcasc4 vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xztop5 zp5 turn_p vdd vdd sg13_hv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xzbottom5 zcasc5 turnin_n vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xzcasc5 zp5 ib zcasc5 vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xztop6 zp6 turn_p vdd vdd sg13_hv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xzbottom6 zcasc6 turnin_n vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xzcasc6 zp6 ib zcasc6 vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * wire estimates
-xcw_zcasc1 zcasc1 vss cparasitic c=3f
-xcw_zcasc2 zcasc2 vss cparasitic c=3f
-xcw_zcasc3 zcasc3 vss cparasitic c=3f
-xcw_zcasc4 zcasc4 vss cparasitic c=3f
-xcw_zcasc5 zcasc5 vss cparasitic c=3f
-xcw_zcasc6 zcasc6 vss cparasitic c=3f
 xcw_ib ib vss cparasitic c=10f
 xcw_ibref ibref vss cparasitic c=10f
 xcw_tapcasc tapcasc vss cparasitic c=3f
@@ -79,11 +62,14 @@ xcw_ngate_p ngate_p vss cparasitic c=5f
 xcw_pgate_p pgate_p vss cparasitic c=5f
 xcw_top_p top_p vss cparasitic c=5f
 xcw_bottom_p bottom_p vss cparasitic c=5f
-xcw_ngate_n ngate_n vss cparasitic c=5f
-xcw_pgate_n pgate_n vss cparasitic c=5f
-xcw_top_n top_n vss cparasitic c=20f
-xcw_bottom_n bottom_n vss cparasitic c=20f
 xcw_bottomcasc_p bottomcasc_p vss cparasitic c=3f
+xcw_turnin_n turnin_n vss cparasitic c=10f
+xcw_turnmid_n turnmid_n vss cparasitic c=3f
+xcw_turn_p turn_p vss cparasitic c=10f
+xcw_zcasc2 zcasc2 vss cparasitic c=3f
+xcw_zcasc3 zcasc3 vss cparasitic c=3f
+xcw_zcasc4 zcasc4 vss cparasitic c=3f
+xcw_zcasc5 zcasc5 vss cparasitic c=3f
+xcw_zcasc6 zcasc6 vss cparasitic c=3f
 xcw_p p vss cparasitic c=5f
-xcw_n n vss cparasitic c=10f
 .ends cccda

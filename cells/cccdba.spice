@@ -7,11 +7,11 @@
 xbiastop ib ib ibref vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
 xbias ibref ibref vss vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
 
-* pmos reference at the full ib, gm/id 15
-* a quarter-current reference was the largest noise source at z, because the feeds multiplied its noise by four
-xtap tapcasc ibref vss vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
-xtapcasc pbias ib tapcasc vss sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
-xpref pbias pbias vdd vdd sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
+* pmos reference at 4 ib, gm/id 15
+* each feed carries ib, so the reference's noise reaches the loops scaled by 1/4
+xtap tapcasc ibref vss vss sg13_hv_nmos w=320u l=4u ng=32 as=63.8p ad=60.8p ps=353u pd=332u
+xtapcasc pbias ib tapcasc vss sg13_hv_nmos w=320u l=4u ng=32 as=63.8p ad=60.8p ps=353u pd=332u
+xpref pbias pbias vdd vdd sg13_hv_pmos w=640u l=2u ng=64 as=125p ad=122p ps=685u pd=664u
 
 * p terminal loop
 * loop nmos at gm/id 17 (vsb 1.5 V table) so that its feed keeps 0.1 V above vdsat at 58 uA, 3.0 V and ss
@@ -25,25 +25,27 @@ xpout_p bottom_p pgate_p p p sg13_hv_pmos w=48u l=2u ng=4 as=12.7p ad=9.12p ps=7
 
 * p loop mirrors
 * pmos gm/id 9 at l 1u for speed, their flicker stays below the nmos mirrors' at l 2u
-* nmos gm/id 11 at l 2u for flicker, cascodes gm/id 8 at half width
+* nmos gm/id 11 at l 2u for flicker
+* cascodes 16u/1u, so that the copies keep their vds at 58 uA
 * the loop mirror nodes also drive the inverted copies, so pinv lags by one stage only
 xtop_p top_p top_p vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
 xbottom_p bottom_p bottom_p vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 xtopcopy_p topturn_p top_p vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
 xbottomcopy_p bottomcasc_p bottom_p vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xbottomcasc_p bottomturn_p ib bottomcasc_p vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xbottomcasc_p bottomturn_p ib bottomcasc_p vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 
 * second stage turns the p currents around for z
-xtopturn_p topturn_p topturn_p vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xbottomturn_p bottomturn_p bottomturn_p vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
+* gm/id 5 to 6 at 10 uA, because it does not stack on a loop output device
+xtopturn_p topturn_p topturn_p vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xbottomturn_p bottomturn_p bottomturn_p vdd vdd sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
 * inverted copies
 xinv1_top pinv1 top_p vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
 xinv1_bottom inv1casc bottom_p vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xinv1_casc pinv1 ib inv1casc vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xinv1_casc pinv1 ib inv1casc vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 xinv2_top pinv2 top_p vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
 xinv2_bottom inv2casc bottom_p vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xinv2_casc pinv2 ib inv2casc vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xinv2_casc pinv2 ib inv2casc vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 
 * n terminal loop
 xfeed_n ngate_n pbias vdd vdd sg13_hv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
@@ -59,12 +61,12 @@ xbottom_n bottom_n bottom_n vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.0
 
 * z output
 * nmos copies are cascoded to hold the z output resistance above 1 Mohm
-xztop_p z bottomturn_p vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
-xzbottom_p zcasc_p topturn_p vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xzcasc_p z ib zcasc_p vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xztop_p z bottomturn_p vdd vdd sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xzbottom_p zcasc_p topturn_p vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xzcasc_p z ib zcasc_p vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 xztop_n z top_n vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
 xzbottom_n zcasc_n bottom_n vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xzcasc_n z ib zcasc_n vss sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xzcasc_n z ib zcasc_n vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 
 * buffer, a loop whose diodes sit on z
 * the output drains sit on mirror diodes like the terminal loops, so R_w tracks R

@@ -205,7 +205,8 @@ def run_step(simulator, amplitude=5e-6):
     freq, responses = simulator.ac(*fast)
     fast_tau = decay_time(measure.zero_phase_frequency(freq, responses["bp"]),
                           measure.q_from_bandwidth(freq, responses["bp"]))
-    freq, responses = simulator.ac(*slow, start=100, stop=1e6)
+    # Q reaches 20 to 200 here, so the pass band spans a few per cent of f0 or less and needs a fine sweep
+    freq, responses = simulator.ac(*slow, start=2e3, stop=300e3, points=2000)
     slow_f0 = measure.zero_phase_frequency(freq, responses["bp"])
     slow_q = measure.q_from_bandwidth(freq, responses["bp"])
     scale = decay_time(slow_f0, slow_q) / fast_tau

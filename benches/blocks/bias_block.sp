@@ -65,7 +65,8 @@ xl3 l3 l3 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 op
 let if0_code87_ua = i(vmeas_a) * 1e6
 let iq_q15_ua = i(vmeas_q) * 1e6
-let q_ratio_error_pct = (i(vmeas_q) / i(vmeas_a) - 1) * 100
+* the Q DAC unit is I_f0/32, so Q code 15 gives half the f0 current
+let q_ratio_error_pct = (2 * i(vmeas_q) / i(vmeas_a) - 1) * 100
 let ix0_ua = i(vmeas_x) * 1e6
 let is1_ua = i(vmeas_1) * 1e6
 let idd_ua = i(vidd) * 1e6

@@ -111,6 +111,11 @@ echo "pz_gain = $&pz_gain"
 echo "pz_phase_mrad = $&pz_phase_mrad"
 echo "pinv_gain = $&pinv_gain"
 echo "pinv_phase_mrad = $&pinv_phase_mrad"
+ac lin 1 4meg 4meg
+let pz_phase_4meg_mrad = -1e3*ph(i(vzmeter)/i(vpmeter))
+let pinv_phase_4meg_mrad = -1e3*ph(-i(vinv1meter)/i(vpmeter))
+echo "pz_phase_4meg_mrad = $&pz_phase_4meg_mrad"
+echo "pinv_phase_4meg_mrad = $&pinv_phase_4meg_mrad"
 alter ipac acmag = 0
 alter inac acmag = 1
 ac lin 1 1meg 1meg

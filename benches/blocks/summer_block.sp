@@ -10,17 +10,19 @@ vlo vlo vmid -0.5
 vdd1 vdd1 vdd 0
 
 * summed copy currents, an equivalent of three cccda outputs (1 Mohm, 30 fF)
+* out1 carries a noiseless 1 kohm for .noise
 ib1 vdd ib1 {ibs}
-rb1 vdd ib1 10meg
-is1 vmid xs1 dc 0 ac 1 sin(0 20u 200k)
+rb1 vdd ib1 10meg noisy=0
+is1 vmid xs1 dc 0 ac 1 sin(0 10u 200k)
 rs1 xs1 vmid 1meg
 cs1 xs1 vmid 30f
 vis1 xs1 in1 0
 xs1 in1 out1 ib1 vdd1 0 vmid summer
 rl1 out1 vmid 1k noisy=0
 
+* output held at vmid + 0.5 V
 ib2 vdd ib2 {ibs}
-rb2 vdd ib2 10meg
+rb2 vdd ib2 10meg noisy=0
 is2 vmid xs2 dc 0 ac 1
 rs2 xs2 vmid 1meg
 cs2 xs2 vmid 30f
@@ -28,8 +30,9 @@ vis2 xs2 in2 0
 xs2 in2 out2 ib2 vdd 0 vmid summer
 vo2 out2 vhi 0
 
+* output held at vmid - 0.5 V
 ib3 vdd ib3 {ibs}
-rb3 vdd ib3 10meg
+rb3 vdd ib3 10meg noisy=0
 is3 vmid xs3 dc 0 ac 1
 rs3 xs3 vmid 1meg
 cs3 xs3 vmid 30f
@@ -37,62 +40,109 @@ vis3 xs3 in3 0
 xs3 in3 out3 ib3 vdd 0 vmid summer
 vo3 out3 vlo 0
 
-* offset, input open
+* offset and lag into a meter at vmid
 ib4 vdd ib4 {ibs}
-rb4 vdd ib4 10meg
+rb4 vdd ib4 10meg noisy=0
+is4 vmid xs4 dc 0 ac 1
+rs4 xs4 vmid 1meg
+cs4 xs4 vmid 30f
+vis4 xs4 in4 0
 xs4 in4 out4 ib4 vdd 0 vmid summer
 vo4 out4 vmid 0
 
 .control
 option sparse
+set dsv = "[vds]"
+set dsat = "[vdss]"
+set devices = ( xbiastop.nsg13_hv_nmos xbias.nsg13_hv_nmos xtap.nsg13_hv_nmos xtapcasc.nsg13_hv_nmos xpref.nsg13_hv_pmos )
+set devices = ( $devices xptap.nsg13_hv_nmos xptapcasc.nsg13_hv_nmos xpcasc.nsg13_hv_pmos xfeed.nsg13_hv_pmos )
+set devices = ( $devices xndiode.nsg13_hv_nmos xsink.nsg13_hv_nmos xpdiode.nsg13_hv_pmos xnout.nsg13_hv_nmos )
+set devices = ( $devices xpout.nsg13_hv_pmos xtopcasc.nsg13_hv_pmos xtop.nsg13_hv_pmos xztop.nsg13_hv_pmos )
+set devices = ( $devices xztopcasc.nsg13_hv_pmos xbottomcasc.nsg13_hv_nmos xbottom.nsg13_hv_nmos )
+set devices = ( $devices xzbottom.nsg13_hv_nmos xzbottomcasc.nsg13_hv_nmos )
+
+set paths = ( )
+foreach d $devices
+  set paths = ( $paths xs2.$d xs3.$d )
+end
+
+* operating point, supply and offset
 op
 let summer_idd_ua = -i(vdd1)*1e6
 let summer_offset_na = i(vo4)*1e9
+let summer_offset_hi_na = i(vo2)*1e9
+let summer_offset_lo_na = i(vo3)*1e9
 let summer_in_mv = (v(in1)-v(vmid))*1e3
-print summer_idd_ua summer_offset_na summer_in_mv
-let margin_mbd_mv = (@n.xs1.xmbd.nsg13_hv_nmos[vds]-@n.xs1.xmbd.nsg13_hv_nmos[vdss])*1e3
-let margin_mbr_mv = (@n.xs1.xmbr.nsg13_hv_nmos[vds]-@n.xs1.xmbr.nsg13_hv_nmos[vdss])*1e3
-let margin_msp_mv = (@n.xs1.xmsp.nsg13_hv_nmos[vds]-@n.xs1.xmsp.nsg13_hv_nmos[vdss])*1e3
-let margin_mnd_mv = (@n.xs1.xmnd.nsg13_hv_nmos[vds]-@n.xs1.xmnd.nsg13_hv_nmos[vdss])*1e3
-let margin_mno_mv = (@n.xs1.xmno.nsg13_hv_nmos[vds]-@n.xs1.xmno.nsg13_hv_nmos[vdss])*1e3
-let margin_mnb_mv = (@n.xs1.xmnb.nsg13_hv_nmos[vds]-@n.xs1.xmnb.nsg13_hv_nmos[vdss])*1e3
-let margin_mnz_lo_mv = (@n.xs3.xmnz.nsg13_hv_nmos[vds]-@n.xs3.xmnz.nsg13_hv_nmos[vdss])*1e3
-let margin_mbp_mv = (abs(@n.xs1.xmbp.nsg13_hv_pmos[vds])-abs(@n.xs1.xmbp.nsg13_hv_pmos[vdss]))*1e3
-let margin_msn_mv = (abs(@n.xs1.xmsn.nsg13_hv_pmos[vds])-abs(@n.xs1.xmsn.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpd_mv = (abs(@n.xs1.xmpd.nsg13_hv_pmos[vds])-abs(@n.xs1.xmpd.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpo_mv = (abs(@n.xs1.xmpo.nsg13_hv_pmos[vds])-abs(@n.xs1.xmpo.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpt_mv = (abs(@n.xs1.xmpt.nsg13_hv_pmos[vds])-abs(@n.xs1.xmpt.nsg13_hv_pmos[vdss]))*1e3
-let margin_mpz_hi_mv = (abs(@n.xs2.xmpz.nsg13_hv_pmos[vds])-abs(@n.xs2.xmpz.nsg13_hv_pmos[vdss]))*1e3
-print margin_mbd_mv margin_mbr_mv margin_msp_mv margin_mnd_mv margin_mno_mv margin_mnb_mv margin_mnz_lo_mv
-print margin_mbp_mv margin_msn_mv margin_mpd_mv margin_mpo_mv margin_mpt_mv margin_mpz_hi_mv
+print summer_idd_ua summer_offset_na summer_offset_hi_na summer_offset_lo_na summer_in_mv
 
-ac dec 20 100 100meg
-let g1 = i(vis1)
+* smallest VDS - Vdsat with the input at dc 0 and +-30 uA, outputs at vmid + 0.5 V (xs2) and vmid - 0.5 V (xs3)
+let summer_margin_0_mv = 1e6
+foreach d $paths
+    let margin = (abs(@n.$d$dsv)-abs(@n.$d$dsat))*1e3
+    if margin < summer_margin_0_mv
+      let summer_margin_0_mv = margin
+      set limit = $d
+    end
+end
+print summer_margin_0_mv
+echo "summer at 0 limited by $limit"
+alter is2 dc=30u
+alter is3 dc=30u
+op
+let summer_margin_source_mv = 1e6
+foreach d $paths
+    let margin = (abs(@n.$d$dsv)-abs(@n.$d$dsat))*1e3
+    if margin < summer_margin_source_mv
+      let summer_margin_source_mv = margin
+      set limit = $d
+    end
+end
+print summer_margin_source_mv
+echo "summer at +30 uA limited by $limit"
+alter is2 dc=-30u
+alter is3 dc=-30u
+op
+let summer_margin_sink_mv = 1e6
+foreach d $paths
+    let margin = (abs(@n.$d$dsv)-abs(@n.$d$dsat))*1e3
+    if margin < summer_margin_sink_mv
+      let summer_margin_sink_mv = margin
+      set limit = $d
+    end
+end
+print summer_margin_sink_mv
+echo "summer at -30 uA limited by $limit"
+alter is2 dc=0
+alter is3 dc=0
+
+* gain, input resistance and lag
+ac dec 40 100 100meg
 let g2 = i(vo2)/i(vis2)
 let g3 = i(vo3)/i(vis3)
-let g1 = (v(out1)-v(vmid))/1k/i(vis1)
-let rin = mag((v(in1)-v(vmid))/i(vis1))
-let ph = cph(g1)
-meas ac summer_gain_vmid find vr(g1) at=1k
+let g4 = i(vo4)/i(vis4)
+let rin = mag((v(in4)-v(vmid))/i(vis4))
+let ph = cph(-g4)
+meas ac summer_gain_vmid find vr(g4) at=1k
 meas ac summer_gain_hi find vr(g2) at=1k
 meas ac summer_gain_lo find vr(g3) at=1k
 meas ac summer_rin_ohm find rin at=1k
-meas ac ph_lf find ph at=1k
-meas ac ph_hf find ph at=1meg
-let summer_lag_1meg_rad = ph_lf-ph_hf
-print summer_lag_1meg_rad
+meas ac ph_1meg find ph at=1meg
+meas ac ph_4meg find ph at=4meg
+let summer_lag_1meg_mrad = -ph_1meg*1e3
+let summer_lag_4meg_mrad = -ph_4meg*1e3
+print summer_lag_1meg_mrad summer_lag_4meg_mrad
 
+* output noise into 1 kohm
 noise v(out1) is1 dec 20 1k 10meg
-setplot noise1
-let ind = onoise_spectrum/1k
-let summer_noise_1k_pa = ind[0]*1e12
-let summer_noise_100k_pa = ind[40]*1e12
-let summer_noise_1meg_pa = ind[60]*1e12
-print summer_noise_1k_pa summer_noise_100k_pa summer_noise_1meg_pa
-setplot noise2
 let summer_noise_na = onoise_total/1k*1e9
 print summer_noise_na
+setplot previous
+let density = onoise_spectrum/1k
+let summer_noise_100k_pa = density[40]*1e12
+let summer_noise_1meg_pa = density[60]*1e12
+print summer_noise_100k_pa summer_noise_1meg_pa
 
+* distortion, 10 uA peak at 200 kHz, four periods
 tran 10n 25u 5u
 linearize v(out1) v(vmid)
 let t = time
@@ -101,8 +151,10 @@ let iz = (v(out1)-v(vmid))/1k
 let h1 = sqrt((2*mean(iz*sin(w*t)))^2+(2*mean(iz*cos(w*t)))^2)
 let h2 = sqrt((2*mean(iz*sin(2*w*t)))^2+(2*mean(iz*cos(2*w*t)))^2)
 let h3 = sqrt((2*mean(iz*sin(3*w*t)))^2+(2*mean(iz*cos(3*w*t)))^2)
+let h4 = sqrt((2*mean(iz*sin(4*w*t)))^2+(2*mean(iz*cos(4*w*t)))^2)
+let h5 = sqrt((2*mean(iz*sin(5*w*t)))^2+(2*mean(iz*cos(5*w*t)))^2)
 let summer_peak_ua = h1*1e6
-let summer_thd_pct = 100*sqrt(h2^2+h3^2)/h1
+let summer_thd_pct = 100*sqrt(h2^2+h3^2+h4^2+h5^2)/h1
 print summer_peak_ua summer_thd_pct
 .endc
 .end

@@ -5,10 +5,10 @@ dietune is a current-mode universal biquad for IHP SG13G2, built from sg13_hv de
 The circuit is the two-CCCDBA, two-CCCDA, two-grounded-capacitor biquad of Tsukutani ("Electronically tunable CCCDBA-based current-mode universal biquad circuit", sections II and III). Each terminal is a class-AB MOS translinear loop whose resistance falls as the inverse square root of its bias current in strong inversion, so f0 follows the f0 bias current and Q follows the ratio of the Q bias to it. The low-pass and band-pass outputs are taken directly, and three class-AB summing mirrors form the high-pass, band-stop and all-pass outputs.
 
 ```
-          -I_in                                        +I_d
-  iin --> X0 ---+--> n3 [X3] z1 (C1) --> w1 --> p1 [X1] ---+--> ibp
-                |     ^      |                              +--> n3 (damping)
-                |     |      +--> w2 --> n2 [X2] z2 (C2)    +--> hp, bs, ap sums
+          -I_in
+  iin --> X0 ---+--> n3 [X3] z1 (C1) ---+--> p1 [X1] --> ibp
+                |     ^      |          |             +--> hp, bs, ap sums
+                |     |      +--> w2 --> n2 [X2] z2 (C2)
                 |     |                         |
                 |     +-- p3 <------------ w1 --+
                 |
@@ -17,12 +17,11 @@ The circuit is the two-CCCDBA, two-CCCDA, two-grounded-capacitor biquad of Tsuku
 
   iref --> [bias] --> I_f0 to X2 and X3, I_Q to X1, fixed currents to X0 and the summers
 ```
-
 | instance | cell | connections |
 |---|---|---|
-| X0 | cccda | n0 takes iin, four outputs deliver -I_in to n3 and the three summers, p0 open |
-| X3 | cccdba | p3 from X2.w1, n3 sums -I_in and +I_d, z1 on C1, w1 to X1.p, w2 to X2.n, two -I_p3 copies to ilp and the high-pass summer |
-| X1 | cccda | p1 from X3.w1, six +I_d copies to n3, ibp, the high-pass and band-stop summers and twice the all-pass summer, n1 open |
+| X0 | cccda_input | n0 takes iin, four outputs deliver -I_in to n3 and the three summers, p0 open |
+| X3 | cccdba | p3 from X2.w1, n3 takes -I_in, z1 on C1, w2 to X2.n, two -I_p3 copies to ilp and the high-pass summer, w1 open |
+| X1 | cccda | p1 on z1, so the current it draws (I_d = V1/R_p1) is the damping; five +I_d copies to ibp, the high-pass and band-stop summers and twice the all-pass summer; n1 and zp1 tied to vmid |
 | X2 | cccdba | n2 from X3.w2, z2 on C2, w1 to X3.p, p2 and w2 open |
 
 ## Results
