@@ -150,3 +150,53 @@ Seven changes to the architecture were made while the first cut was brought up. 
      - open, in the pending list
 
 Changes D, F and G held on every case worked: the cascodes keep at least 0.43 V at 58 uA, the output compliance of vmid +-0.5 V moves the gain by 1% or less, the filter starts from the supply ramp at both slow corners, and the trim and range rows hold at the crossings that were tried (ss MOS with bcs passives, ff MOS with wcs passives).
+
+Review of the change for noise and speed
+----------------------------------------
+
+The change after the first cut was planned in two parts, the CCCDBA with X1 and the input copier with the summing mirrors, and the two plans were reviewed independently before the change was merged. The review worked the cases by hand, from the kit's device tables and with small decks of single devices and short stacks; it read the requirements, the plan of record and the two plans, not the netlists. Its figures are estimates. The state column gives the figures of the merged design from ``signoff sim signoff/dietune.toml`` at the four corners on the schematic with the extracted CCCDBA core, each the worse of the nominal and the trimmed code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - state
+   * - 1
+     - X1's turn stage and outputs, sized at gm/ID 4 to 5 for 10 uA, carry 116 to 126 uA at f0 code 511 and Q code 31; at 3.0 V on ss at 70 C both halves of the turn stage are in triode, and the ibp compliance of vmid +-0.5 V is lost at code 511.
+     - high
+     - the turn stage and outputs were drawn at gm/ID 6 to 7 instead; capping I_Q at the top f0 codes was not taken, so the case stays listed
+     - open: ``headroom_mv`` at code 511 and Q code 31 is -155 mV (ss_cold) and -205 mV (ss_hot) in X1, in the pending list as x1_headroom
+   * - 2
+     - The noise budget does not close: the probe's own scaling exponent (0.42, not 0.7), X0 at 4.7 to 5.1 nA rather than 4 nA and the unbudgeted shift sources leave 14.7 to 15.9 nA at ss_hot, code 122.
+     - high
+     - X0 drawn for 3.5 to 3.8 nA; the noise cut at the devices and not by scaling the current; the level-shifted mirrors left to a second attempt
+     - open: 15.39 nA at ss_hot, trimmed code 121; 12.5 to 14.4 nA elsewhere
+   * - 3
+     - X0 and summer lags are 1.6 to 1.75 times the hand figures (a 12/0.6 PMOS gate is 21 fF, the loop device's drain about 60 fF), so the all-pass near 4 f0 lands at 13 to 17%.
+     - high
+     - X0's mirrors near gm/ID 4.5 with five gates a node, summers at 25 uA with short channels, each lag printed by its block bench
+     - closed: X0 16.8 mrad at 1 MHz from iin with the source, summer 3.1 mrad (tt); shape error 9.2 to 13.8%
+   * - 4
+     - A fixed level shift of 0.65 to 0.76 V puts the mirror inputs at or below Vdsat from the nominal code down; the usable window is about 0.45 to 0.6 V.
+     - medium
+     - the level shift was not built in the merged change; the window is a requirement of the second noise attempt
+     - carried into the second noise attempt
+   * - 5
+     - X1's loop at 116 uA is 0.16 to 0.21 V short at ss_0C; the fallback needs the mid-rail within about 10 mV of 0.485 vdd, which the host sets.
+     - medium
+     - the mid-rail stays at vdd/2, so the miss is kept with its figure
+     - open, as for finding 1
+   * - 6
+     - The level-shifted mirror's local loop was modelled with the wrong poles; a deck gives a loop gain of 15 to 20 and 84 to 86 degrees of margin without added capacitance.
+     - low
+     - no capacitance is added; the loop gain and margin are printed by the block bench where the mirror is built
+     - carried into the second noise attempt
+   * - 7
+     - The supply additions of the two plans were not tallied: +134 to +154 uA against the +150 uA room.
+     - low
+     - one tally from the tran bench
+     - closed: 948 uA at tt (906 uA before the change)

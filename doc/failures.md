@@ -48,7 +48,7 @@ Each entry gives what failed, its cause and its fix. Figures are schematic figur
 
 **Q of 1.14 at the architecture's nominal Q code 15.** X1's p terminal (4.55 kohm at 10 uA) was not drawn like the CCCDBA loops (3.3 kohm), so Q = (R_p1 + R_w)/R_2 was about 1.2 before the excess phase. The nominal Q code was re-centred to 23 for the first integration, and back to 15 once X1's loop was redrawn (see above).
 
-**Limit cycle at f0 code 0 and Q code 0 after a 5 uA step.** At code 0 the f0 current is 0.11 uA and X1 carries 7 nA, so a 5 uA input step is 45 times the f0 current. The band-pass then falls into a sustained oscillation of about 6 uA at 59 kHz, against a small-signal f0 of 26 kHz and Q of 13.6 (tt, schematic with the extracted CCCDBA core, a 200 us transient of the step bench's deck). A 10 nA step decays. The step bench now steps each case by the same fraction of its f0 current (5 uA at code 511), which judges small-signal stability, and the large-signal case is listed in the pending list until the loops are shown to recover from it.
+**Limit cycle at f0 code 0 and Q code 0 after a 5 uA step.** At code 0 the f0 current is 0.11 uA and X1 carries 7 nA, so a 5 uA input step is 45 times the f0 current. The band-pass then falls into a sustained oscillation of about 6 uA at 59 kHz, against a small-signal f0 of 26 kHz and Q of 13.6 (tt, schematic with the extracted CCCDBA core, a 200 us transient of the step bench's deck). A 10 nA step decays. The step bench now steps each case by the same fraction of its f0 current (5 uA at code 511), which judges small-signal stability, and the large-signal case is listed in the pending list until the loops are shown to recover from it. The changed design still holds a limit cycle there, about 0.6 uA peak at 103 kHz 400 us after the step (tt, same deck).
 
 ## Benches and measurements
 
@@ -58,24 +58,57 @@ Each entry gives what failed, its cause and its fix. Figures are schematic figur
 
 **Headroom table cut short.** ngspice's `show` truncates instance names to 20 characters and lists capacitors with unreadable values, so the range bench could not name devices. The bench now walks the netlist hierarchy and prints VDS - Vdsat of every MOS by its full path.
 
+## Changed design
+
+Figures are schematic with the extracted CCCDBA core unless named otherwise, from `signoff sim signoff/dietune.toml BENCH --corner CORNER`, or from a block bench.
+
+**THD past the limit when the f0 current is scaled down.** Halving the f0 current (the DAC's output divider from 4 to 8) with both capacitors halved gave 16.1 nA of noise at tt, but THD of 0.88% at tt and 1.06% at ss_hot; at 0.7 of the current, 16.6 nA and 1.00% at ss_hot (thd and noise benches in a scratch copy). The loop NMOS sits near weak inversion, where the class-AB terminal's third-order error grows with the square of signal over bias. The current was kept, and the noise was cut at the devices instead.
+
+**Singular matrix at X1's empty n pin.** With X1's n loop removed, its n pin kept only a wire estimate, and the noise and ac benches stopped with "singular matrix: check node xdut.n1" (tt). A node with no DC path. No wire estimate is put on a port that holds no device, and the top level ties X1's n pin and its spare output to vmid.
+
+**Idle loop paths of X2 still make noise.** X2's p terminal is open, but its eight p-path mirror devices carry the bias and put 1.7 to 1.8 nA each into z2 (26 nA^2 at tt), in the low-pass path, where flicker counts in full. An open terminal passes no feed or reference noise, but it cannot stop its own mirrors. Not fixed, because X2 and X3 are one cell. Narrowing the p path's turn stage to 5/2 and 6/1 cut its thermal part and raised its flicker (1.54 nA in X2.xzbottom_p at ss_hot, code 122).
+
+**Loop mirrors held at gm/ID 9 to 10.** Every mirror whose diode stacks on a loop output device must keep VSG(58 uA) + Vdsat + 0.1 V within vdd/2 at 3.0 V, which fixes its W/L and so its gm at 10 uA. These devices (4 in X1, 8 in each CCCDBA) are the largest group left, 3.1 nA each in X1 at ss_hot, code 122.
+
+**X1 out of headroom at Q code 31 and f0 code 511.** X1's loop runs at the CCCDBA's current density times r to hold the Q law, and r = 2 there. VGS_n (1.31 V) + VSG_p (1.30 V) at that density exceeds the 2.25 V that 3.0 V leaves for two saturated bias sources at ss_cold. The range bench reads -205 mV at ss_hot. Not fixed, and listed.
+
+**X1's lag not brought down by removing its n loop.** With X1 at half the f0 current its mirror nodes are slower, because gm halves while the wiring, cascode drains and the loop output drain do not. Its output copies lag 44 mrad at 1 MHz at tt (41 to 48 mrad over the corners, cccda block bench). Removing the n loop and the buffer in front of X1 took out two poles, and the halved current put about as much back. The shape row is met through X0 and the summers.
+
+**Buffer feed at 95 to 98 mV at code 511.** The CCCDBA buffer feeds keep 95 to 98 mV above Vdsat at f0 code 511 on the slow corners in the filter (range bench), against 0.1 V, because the z nodes sit a few mV above vmid there. The block bench gives 103 mV with z held at vmid. Unchanged from the first cut.
+
+**Input copier gain of 0.990 and offset of +1.33 uA with 0.6 um PMOS copies.** The first cccda_input (30 uA, PMOS mirror 16u/0.6u uncascoded) read a gain of -0.990 at vmid, -0.985 at vmid + 0.5 V and an offset of +1.33 uA (cccda_input_block, tt). The PMOS copies sit at VSD = vdd/2 against 0.95 V on their diode, and a 0.6 um PMOS has gm/gds of about 200. Fixed by wide-swing cascodes on both halves, with the diode side cascoded too: gain 1.0005, offset -45 nA.
+
+**Summer cascodes crushed at 30 uA peak input.** With the NMOS cascode gates on the ib stack (1.77 V at ss_cold) and 16u PMOS cascodes, the margins at +-30 uA were -44 mV (ss_cold) and -47 mV (ss_hot) in a summer deck. A class-AB branch runs from about 8 to 45 uA at that input, so one diode's VGS falls toward the threshold while the other mirror needs more VDS. Fixed by cascode gates from their own low-density diodes, wider cascodes, mirror devices at gm/ID 8 and the input loop at 25 uA. The smallest margin at +-30 uA is now 104 mV (ss_cold).
+
+**Input copier noise of 5.5 nA at ibp.** X0 at 30 uA with mirrors at gm/ID 6 gave 5.5 nA in the band-pass at ff_cold, each of the four mirror devices in the copy to n3 giving 2.6 to 2.9 nA (channel noise, NMOS flicker at L = 1 um and induced gate noise). X0 went to 20 uA with its mirrors near gm/ID 4.5 and L of 0.6 um (PMOS) and 1.5 um (NMOS): 3.5 to 3.8 nA, for R_n0 of 1.5 kohm and about 0.6 points of shape error.
+
+**Input copier cascodes at 92 mV with the output at vmid - 0.5 V (ss_cold).** The cascode gate on the ib stack sits at two NMOS VGS, which left the copy's cascode too little VDS at an output of 1.0 V. Fixed by a gate diode of its own (0.5u/4u at 5 uA).
+
+**Wider X0 loop devices do not lower the source lag.** Doubling them lowered R_n0 from 1.5 to 1.25 kohm, but their drain capacitance on the mirror nodes added 1.4 mrad, and the shape error moved from 15.6 to 15.7% at ff_cold. The loop devices were kept at 48u/0.6u and 36u/0.4u.
+
+**Filter runs with X0 at the wrong bias.** X0 was redesigned for an ib of 10 uA while the bias distributor still gave 15 uA, so four rounds of filter runs ran X0 at 30 uA and read 0.8 points of shape error too good. The block bench, with its own ib, was right. Caught when the corner runs gave 14.1% at tt against 13.2%; the bias output went to 22 fingers (10 uA) and the candidates were run again.
+
+## Layout
+
+Figures from `signoff run signoff/cccdba.toml --only drc,lvs`.
+
+**DRC TGO.a in 9 places.** The ThickGateOx rectangle ended 0.2 um beyond the substrate tie strips, under the 0.27 um that the rule asks over Activ. ThickGateOx is now drawn 1 um beyond every other shape.
+
+**DRC LU.a in the feed mirror rows.** The 81 um wells of the reference and feeds had n-well ties at their ends only, so their middle lay about 40 um from a tie (limit 20 um). A PMOS group longer than 30 um now gets tie columns inside its well, at finger boundaries placed symmetrically about its centre.
+
+**LVS refused the schematic.** The 30 wire estimates (cparasitic) of the CCCDBA netlist count as ideal elements that no layout holds. They were dropped from that netlist, because every filter bench now simulates the extraction of the drawn core.
+
 ## Open misses and their attempts
 
-**Shape error (limit 15%).** The lag of the output paths grows with frequency and is largest near 4 f0, on the high-pass, band-stop and all-pass outputs, whose sums mix the input copy of X0, the band-pass copies of X1 and the summers.
+Each attempt has a record of its own in doc/attempts (the change, the run, the figure). Attempts 1 to 3 of each row were made on the first cut, and attempt 4 is the first of the changed design.
 
-| attempt | change | shape error |
-|---|---|---|
-| 1 | first cut, X1 at 79 mrad, pinv at 183 mrad | 30.0% at tt |
-| 2 | CCCDBA mirrors at L = 1 um, pinv from the loop nodes (33 mrad) | 27.9% at tt |
-| 3 | X1 redrawn, PMOS mirrors at L = 0.6 um (47 mrad), X0 at 18 mrad | 20.8% at tt, 25.1% at ff_cold |
+| row | attempt | change | worst figure |
+|---|---|---|---|
+| noise | 1 | first cut | 18.9 nA at tt |
+| noise | 2 | CCCDBA reference at full ib, PMOS mirrors at L = 1 um | 17.8 nA at ff_cold |
+| noise | 3 | X1 drawn like the CCCDBA | 19.2 nA at ff_cold |
+| noise | 4 | changed design: X1 on z1 without its n loop, CCCDBA reference at 4 ib, X0 without its p loop | 15.39 nA at ss_hot, trimmed code 121 |
+| function | 1 to 3 | first cut and its mirror reworks | 30.0%, 27.9%, 25.1% |
+| function | 4 | changed design, faster X0 and summers | 13.8% at ff_cold, met |
 
-The remaining error is set by X1 (47 mrad at 1 MHz, 22 of it in the output stage whose node drives seven gates) and by X0 with the source's 1 pF (31 mrad). Under the 58 uA headroom rule only channel length moves the mirrors' fT, and L is now at 0.6 um in X1.
-
-**Band-pass noise (limit 15 nA rms).**
-
-| attempt | change | noise |
-|---|---|---|
-| 1 | first cut | 18.9 nA at tt |
-| 2 | CCCDBA reference at full ib, PMOS mirrors at L = 1 um | 17.2 nA at tt, 17.8 nA at ff_cold |
-| 3 | X1 redrawn like the CCCDBA (mirrors at gm/ID 10 for headroom), reference at full ib | 18.5 nA at tt, 19.2 nA at ff_cold |
-
-At tt, X1 carries 12.5 nA of the 18.5 nA, X3 9.0 nA, X2 8.5 nA and X0 5.5 nA (a split by device from the noise bench's own sources). X1's eight mirror devices in the flat path each give 3.6 to 4.1 nA over 10 MHz, which is 4kT gamma gm at gm = 100 uS. The 15 nA limit needs X1's flat path under about 8 nA, which means mirror transconductances under about 40 uS at 10 uA (gm/ID 4), while the 58 uA headroom at 3.0 V holds the mirrors at gm/ID 10 in this topology. The row stays unmet with its best figure in this cut.
+The band-pass noise stays pending with its best figure of 15.39 nA (limit 15 nA).
