@@ -167,10 +167,12 @@ def run_thd(simulator, frequency=200e3, amplitude=10e-6, periods=2):
     codes = judged_codes(Readings(simulator))
     cases = {}
     for case, code in codes.items():
-        # settle for 10 us, then two periods of 200 kHz are read
-        source = f"isrc vmid iin dc 0 sin(0 {amplitude:g} {frequency:g} 2u)"
+        # the natural response decays with Q/(pi f0), about 0.3 us, so 5 us of settling is
+        # ample; then two periods of 200 kHz are read, with 10 ns steps (2 ns gave the same THD
+        # within 0.1% of its value)
+        source = f"isrc vmid iin dc 0 sin(0 {amplitude:g} {frequency:g})"
         time, vectors = simulator.transient(f"thd_{code}", code, trim.NOMINAL_Q_CODE, source,
-                                            stop=22e-6, step=2e-9, vectors=["lp"], start=10e-6)
+                                            stop=15e-6, step=10e-9, vectors=["lp"], start=4.9e-6)
         cases[case] = {"lp_thd_pct": measure.thd_pct(time, vectors["lp"], frequency, periods),
                        "lp_amplitude_ua": 1e6 * measure.tone_amplitude(time, vectors["lp"], frequency, periods)}
     return judge(cases, codes, "lp_thd_pct")
