@@ -30,14 +30,16 @@ xpout_p bottom_p pgate_p p p sg13_hv_pmos w=48u l=2u ng=4 as=12.7p ad=9.12p ps=7
 * the loop mirror nodes also drive the inverted copies, so pinv lags by one stage only
 xtop_p top_p top_p vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
 xbottom_p bottom_p bottom_p vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xtopcopy_p topturn_p top_p vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
-xbottomcopy_p bottomcasc_p bottom_p vss vss sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xbottomcasc_p bottomturn_p ib bottomcasc_p vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
+xtopcopy_p topturn_p top_p vdd vdd sg13_hv_pmos w=36u l=1u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
+xbottomcopy_p bottomcasc_p bottom_p vss vss sg13_hv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+xbottomcasc_p bottomturn_p ib bottomcasc_p vss sg13_hv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 
 * second stage turns the p currents around for z
-* gm/id 5 to 6 at 10 uA, because it does not stack on a loop output device
-xtopturn_p topturn_p topturn_p vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xbottomturn_p bottomturn_p bottomturn_p vdd vdd sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+* gm/id 5 to 6, because it does not stack on a loop output device
+* the first copies and the turn diodes run at twice the loop current and the z copies
+* take half of it back, so the middle of the chain reaches z with half its noise power
+xtopturn_p topturn_p topturn_p vss vss sg13_hv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+xbottomturn_p bottomturn_p bottomturn_p vdd vdd sg13_hv_pmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
 
 * inverted copies
 xinv1_top pinv1 top_p vdd vdd sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
