@@ -50,11 +50,12 @@ crossings: fixture build/gds/cccdba.gds
 	$(PYTHON) -m dietune.records crossings build/crossings/spec --corners $(CROSSINGS) --out doc/crossings.md \
 		--run "signoff sim benches/crossings.toml $(BLOCKS) trim range --corner $(CROSSINGS)"
 
-# 30 fixed-seed mismatch samples at tt of the untrimmed f0, the trimmed peak gain and the offsets
+# 30 fixed-seed mismatch samples of the untrimmed f0, the trimmed peak gain and the offsets,
+# at tt and at ff_cold, where the trimmed peak gain is highest
 mismatch: fixture build/gds/cccdba.gds
-	-signoff sim $(CONFIG) trim offset --samples 30 --corner tt --out build/mismatch
+	-signoff sim $(CONFIG) trim offset --samples 30 --corner tt,ff_cold --out build/mismatch
 	$(PYTHON) -m dietune.records mismatch build/mismatch/spec --out doc/mismatch.md \
-		--run "signoff sim $(CONFIG) trim offset --samples 30 --corner tt"
+		--run "signoff sim $(CONFIG) trim offset --samples 30 --corner tt,ff_cold"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -81,21 +81,26 @@ def statistics(values):
 
 
 def mismatch_table(found, bench_figures):
-    """Mean, sigma and range of each figure over the samples (run folders named *_sample_N)."""
-    lines = ["| bench | figure | samples | mean | sigma | least | greatest |", "|---|---|---|---|---|---|---|"]
+    """Mean, sigma and range of each figure over the samples, by corner (run folders CORNER_sample_N)."""
+    lines = ["| bench | corner | figure | samples | mean | sigma | least | greatest |",
+             "|---|---|---|---|---|---|---|---|"]
     summary = {}
     for bench, names in bench_figures.items():
-        samples = {run: figures for run, figures in found.get(bench, {}).items() if "_sample_" in run}
-        if not samples:
+        corners = {}
+        for run, figures in found.get(bench, {}).items():
+            if "_sample_" in run:
+                corners.setdefault(run.split("_sample_")[0], []).append(figures)
+        if not corners:
             raise RecordError(f"{bench} has no mismatch sample")
-        for name in names:
-            values = [figures[name] for figures in samples.values() if name in figures]
-            if len(values) != len(samples):
-                raise RecordError(f"{bench}.{name} printed by {len(values)} of {len(samples)} samples")
-            mean, sigma, least, greatest = statistics(values)
-            summary[(bench, name)] = (mean, sigma)
-            lines.append(f"| {bench} | {name} | {len(values)} | {number(mean)} | {number(sigma)} | "
-                         f"{number(least)} | {number(greatest)} |")
+        for corner, samples in sorted(corners.items()):
+            for name in names:
+                values = [figures[name] for figures in samples if name in figures]
+                if len(values) != len(samples):
+                    raise RecordError(f"{bench}.{name} printed by {len(values)} of {len(samples)} samples at {corner}")
+                mean, sigma, least, greatest = statistics(values)
+                summary[(bench, corner, name)] = (mean, sigma)
+                lines.append(f"| {bench} | {corner} | {name} | {len(values)} | {number(mean)} | {number(sigma)} | "
+                             f"{number(least)} | {number(greatest)} |")
     return "\n".join(lines), summary
 
 
@@ -119,7 +124,8 @@ HEADINGS = {
                  "`{run}`, on the schematic with the extracted CCCDBA core. Every figure that the benches print is "
                  "kept, failures too.\n\n",
     "mismatch": "# Mismatch record\n\nUntrimmed f0, band-pass peak gain at the trimmed code and the output offset "
-                "currents over fixed-seed mismatch samples at the typical corner. Written by `make mismatch` from the run "
+                "currents over fixed-seed mismatch samples at the typical corner, and at the fast cold corner, where the "
+                "trimmed peak gain is highest. Written by `make mismatch` from the run "
                 "`{run}`, on the schematic with the extracted CCCDBA core.\n\n",
 }
 
@@ -138,9 +144,10 @@ def main(argv=None):
             text = crossings_table(found, [corner for corner in args.corners.split(",") if corner])
         else:
             table, summary = mismatch_table(found, MISMATCH_FIGURES)
-            mean, sigma = summary[("trim", "bp_peak_db")]
+            margins = [f"{margin_sigmas(*summary[key], -1.0, 1.0):.1f} sigma at {key[1]}"
+                       for key in sorted(summary) if key[0] == "trim" and key[2] == "bp_peak_db"]
             text = (f"{table}\n\nThe band-pass peak gain at the trimmed code lies "
-                    f"{margin_sigmas(mean, sigma, -1.0, 1.0):.1f} sigma from the nearer of -1 dB and +1 dB.\n")
+                    f"{' and '.join(margins)} from the nearer of -1 dB and +1 dB.\n")
         print(text)
         if args.out:
             Path(args.out).write_text(HEADINGS[args.record].format(run=args.run) + text)

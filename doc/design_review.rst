@@ -200,3 +200,48 @@ The change after the first cut was planned in two parts, the CCCDBA with X1 and 
      - low
      - one tally from the tran bench
      - closed: 948 uA at tt (906 uA before the change)
+
+Review of the architecture change and of the second noise attempt
+------------------------------------------------------------------
+
+The merged change moved X1's p terminal onto z1, so the current that X1 draws is the damping, and the Q law became Q = r^-1/2. It was reviewed independently once built, together with the plan of the second noise attempt, from the requirements, the plan of record, the earlier reviews and the changed plan, by hand, from the kit's device tables and with decks of single devices, mirror pairs and one translinear loop over 200 to 300 mismatch samples. Its figures are estimates. The state column names the run that settled each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 26
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - state
+   * - 1
+     - At f0 code 0 and Q code 0 X1 runs at 3.55 nA; Q is 178.6 at ff_cold (22.9 at ss_cold), so the loop lag that the rppd no longer cancels at the low codes leaves 8.7% of the damping, against 3% (one sigma) of damping spread from the loops alone. About 3 to 12% of dice would oscillate there.
+     - high
+     - a damping floor at the low codes, worked in the third attempt on X1 and the Q DAC
+     - see the third attempt below
+   * - 2
+     - Noise at ss_hot, trimmed code 121, is 15.39 nA; X1 carries about 41% of it, the open p path of X2 14%, and the plan of record's premises (the fast cold corner as the worst, open terminals as silent, L of at least 2 um) no longer hold.
+     - high
+     - the middle stages of the CCCDBA's p path (twice) and of X1 (four times) scaled up, X1's bias at eight times its output pair; switching X2's idle p path off was not taken, because X2 and X3 are one drawn cell
+     - 13.93 nA at ss_hot, code 122 (noise bench, schematic with the extracted core)
+   * - 3
+     - The scaled p path adds 3.3 mrad at 1 MHz inside the two-integrator loop and 5 to 20 mrad to the inverted copies, with the shape error at 13.8% of 15% at ff_cold.
+     - medium
+     - the series rppd went from about 270 to 300 ohm, whose lead takes the added lag back
+     - shape error 12.9% at ff_cold, trimmed code (ac bench)
+   * - 4
+     - The low-pass THD is the second harmonic of X1's damping terminal, whose NMOS and PMOS halves bend differently; a deck of that terminal alone matches all eight THD figures within 0.06%, and a 20% bias cut takes ss_hot to 0.99%.
+     - medium
+     - the halves of X1's output pair balanced, with the Q ratio re-centred, in the third attempt
+     - see the third attempt below
+   * - 5
+     - At f0 the band-pass peak is now g_X0 g_X3(n to z) g_X1(p to ibp), with no ratio to cancel the copy errors: 3 sigma of 6.1 to 6.5%, so +0.43 dB at ff_cold reaches +0.98 dB at 3 sigma. The locked mismatch row runs at tt only.
+     - low
+     - the mismatch record also runs the trim at ff_cold
+     - ``make mismatch``
+   * - 6
+     - The Q law holds at the nominal Q code only: 5.8 to 15.6 at Q code 0 and 0.51 to 0.68 at Q code 31, against 4 and 0.71; X1 at f0 code 511 and Q code 31 stays out of headroom.
+     - low
+     - Q against both codes is given from measurement; the headroom miss stays listed
+     - the Q table of the third attempt; x1_headroom in the pending list

@@ -33,7 +33,7 @@ def samples(tmp_path, values):
 def test_mismatch_statistics_of_known_samples(tmp_path):
     found = samples(tmp_path, [0.1, 0.3, 0.2, 0.4])
     _, summary = records.mismatch_table(found, {"trim": ["bp_peak_db"]})
-    mean, sigma = summary[("trim", "bp_peak_db")]
+    mean, sigma = summary[("trim", "tt", "bp_peak_db")]
     assert mean == pytest.approx(0.25)
     assert sigma == pytest.approx(0.129099, rel=1e-5)
 
@@ -56,3 +56,12 @@ def test_crossings_table_needs_every_corner(tmp_path):
     assert "| idd_ua | 140 |" in records.crossings_table(found, ["ss_cold"])
     with pytest.raises(records.RecordError):
         records.crossings_table(found, ["ss_cold", "ff_hot_3v0"])
+
+
+def test_mismatch_statistics_are_kept_apart_by_corner(tmp_path):
+    for corner, values in (("tt", [0.1, 0.3]), ("ff_cold", [0.5, 0.9])):
+        for index, value in enumerate(values, 1):
+            write_run(tmp_path / "trim" / f"{corner}_sample_{index}", [f"bp_peak_db = {value}"], "command.log")
+    _, summary = records.mismatch_table(records.runs(tmp_path), {"trim": ["bp_peak_db"]})
+    assert summary[("trim", "tt", "bp_peak_db")][0] == pytest.approx(0.2)
+    assert summary[("trim", "ff_cold", "bp_peak_db")][0] == pytest.approx(0.7)
