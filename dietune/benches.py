@@ -214,12 +214,14 @@ def run_step(simulator, amplitude=5e-6):
     scale = decay_time(slow_f0, slow_q) / fast_tau
     figures.update({"highest_q": slow_q, "highest_q_f0_khz": slow_f0 / 1e3, "window_scale": scale})
     for case, codes, stretch in (("fast", fast, 1.0), ("high_q", slow, scale)):
+        # the quiet start, the window and the time step all scale, so each case holds as many points
         size = amplitude * (codes[0] + 1) / (HIGHEST_CODE + 1)
-        source = f"isrc vmid iin dc 0 pulse(0 {size:g} {STEP_START:g} 1n 1n 1 2)"
-        window = tuple(STEP_START + stretch * (edge - STEP_START) for edge in STEP_WINDOW)
+        start = STEP_START * stretch
+        source = f"isrc vmid iin dc 0 pulse(0 {size:g} {start:g} 1n 1n 1 2)"
+        window = tuple(start + stretch * (edge - STEP_START) for edge in STEP_WINDOW)
         time, vectors = simulator.transient(f"step_{codes[0]}_{codes[1]}", *codes, source,
                                             stop=window[1], step=5e-9 * stretch, vectors=["bp"])
-        cases[case] = post.ringing(time, vectors["bp"], STEP_START, window)
+        cases[case] = post.ringing(time, vectors["bp"], start, window)
     case, value = worse(cases, "ring_pct")
     for name, values in cases.items():
         for key, figure in values.items():

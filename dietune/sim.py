@@ -96,7 +96,8 @@ class Filter:
         body = "\n".join([
             source,
             ".control",
-            f"tran {step:g} {stop:g} {start:g} {step:g}",
+            # nine digits, because six can end the record short of the window that the post reads
+            f"tran {step:.9g} {stop:.9g} {start:.9g} {step:.9g}",
             f"wrdata {name}.txt " + " ".join(f"i({OUTPUT_SOURCES[vector]})" for vector in vectors),
             ".endc",
         ])
