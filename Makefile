@@ -38,17 +38,20 @@ typical: fixture build/gds/cccdba.gds
 	-signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --out build/typical
 	@test -s build/typical/spec/table.md && cat build/typical/spec/table.md
 
-# block benches at every corner, outside the sign-off rows
-blocks: build/gds/cccdba.gds
-	signoff sim $(CONFIG) $(BLOCKS) --corner tt,ss_cold,ss_hot,ff_cold --out build/blocks
+# block benches at every corner, outside the sign-off rows; they probe devices by their
+# schematic names, which the extraction renumbers, so they run on the schematic
+blocks:
+	signoff sim $(CONFIG) $(BLOCKS) --schematic --corner tt,ss_cold,ss_hot,ff_cold --out build/blocks
 
 # each block's bench and the trim and range benches at the crossings of the ranges; a
 # missed figure is a result here, so the record is written whatever the benches print
 CROSSINGS := ss_cold,ff_hot_3v0,ss_hot_bcs,ff_cold_wcs
 crossings: fixture build/gds/cccdba.gds
-	-signoff sim benches/crossings.toml $(BLOCKS) trim range --corner $(CROSSINGS) --out build/crossings
-	$(PYTHON) -m dietune.records crossings build/crossings/spec --corners $(CROSSINGS) --out doc/crossings.md \
-		--run "signoff sim benches/crossings.toml $(BLOCKS) trim range --corner $(CROSSINGS)"
+	-signoff sim benches/crossings.toml $(BLOCKS) --schematic --corner $(CROSSINGS) --out build/crossings/blocks
+	-signoff sim benches/crossings.toml trim range --corner $(CROSSINGS) --out build/crossings/filter
+	$(PYTHON) -m dietune.records crossings build/crossings/blocks/spec build/crossings/filter/spec \
+		--corners $(CROSSINGS) --out doc/crossings.md \
+		--run "signoff sim benches/crossings.toml $(BLOCKS) --schematic; trim range, both at --corner $(CROSSINGS)"
 
 # 30 fixed-seed mismatch samples of the untrimmed f0, the trimmed peak gain and the offsets,
 # at tt and at ff_cold, where the trimmed peak gain is highest

@@ -121,8 +121,9 @@ HEADINGS = {
     "crossings": "# Crossings of the ranges\n\nEach block's bench and the filter's trim and range benches at the crossings that the "
                  "specification's ranges allow, outside the sign-off corners: slow and cold at 3.0 V, fast and hot at 3.0 V, "
                  "and the passives at the end opposite to the transistors. Written by `make crossings` from the run "
-                 "`{run}`, on the schematic with the extracted CCCDBA core. Every figure that the benches print is "
-                 "kept, failures too.\n\n",
+                 "`{run}`. The block benches probe devices by their schematic names, so they run on the schematic; "
+                 "the trim and range benches run on the schematic with the extracted CCCDBA core. Every figure "
+                 "that the benches print is kept, failures too.\n\n",
     "mismatch": "# Mismatch record\n\nUntrimmed f0, band-pass peak gain at the trimmed code and the output offset "
                 "currents over fixed-seed mismatch samples at the typical corner, and at the fast cold corner, where the "
                 "trimmed peak gain is highest. Written by `make mismatch` from the run "
@@ -133,13 +134,16 @@ HEADINGS = {
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=["crossings", "mismatch"])
-    parser.add_argument("spec", help="the spec folder of a signoff sim run")
+    parser.add_argument("spec", nargs="+", help="the spec folders of signoff sim runs")
     parser.add_argument("--corners", default="")
     parser.add_argument("--out", help="document to write, with the run named in its first paragraph")
     parser.add_argument("--run", default="", help="the command that made the spec folder")
     args = parser.parse_args(argv)
     try:
-        found = runs(args.spec)
+        found = {}
+        for spec in args.spec:
+            for bench, by_run in runs(spec).items():
+                found.setdefault(bench, {}).update(by_run)
         if args.record == "crossings":
             text = crossings_table(found, [corner for corner in args.corners.split(",") if corner])
         else:
