@@ -52,6 +52,14 @@ Each entry gives what failed, its cause and its fix. Figures are schematic figur
 
 ## Benches and measurements
 
+**Step bench without a figure at the highest-Q case.** At f0 code 0 and Q code 0 the window is scaled by 2000 to 6000, and the bench failed with "step record does not cover the quiet start and the ringing window" (tt). Two causes: the scaled time step left one point before the step, because the quiet start of 2 us was not scaled, and the stop time, written with six digits, ended the record up to 2e-6 short of the window. The quiet start now scales with the window, and the transient's times are written with nine digits.
+
+**Band-pass phase never crossing zero at the highest Q.** With Q of 20 to 200 at f0 code 0 and Q code 0, the pass band spans a few per cent of f0 or less, and a sweep of 60 points a decade held no two points within 6 dB of the peak on either side of the crossing (tt, ss_hot, ff_cold). That case now sweeps 2 kHz to 300 kHz at 2000 points a decade.
+
+**THD bench taking 12 to 14 minutes a corner.** Two transients of 22 us at 2 ns steps ran for 700 to 840 s a corner in the sign-off run. A natural response that decays in about 0.3 us needs no 10 us of settling, and 10 ns steps read the same THD within 0.1% of its value: 5 us of settling and two periods now run in about 60 s.
+
+**Timestep too small at the code step with 10 ns steps in the tran bench.** With its maximum step raised from 5 to 10 ns, the power-up transient stopped at the code step (12 us, node xdut.xbias.fd1, tt). The bench keeps 5 ns.
+
 **Ringing of 1.08% at tt from a settled output.** The step bench judged the band-pass against its level before the step, and the band-pass settles about 9 nA away from it (its DC gain is not exactly zero), so a static shift read as ringing. The ringing is now half the peak-to-peak swing inside the 10 to 12 us window, against the first swing, and the shift is printed apart as `settled_shift_na`.
 
 **Two zero-phase crossings at f0 code 0.** At code 0 (f0 near 26 kHz) the mirror lag turns the band-pass phase through zero again near 3.5 MHz, where the output is about 47 dB down, and the measurement refused the sweep. Only the pass band (within 6 dB of the peak) is now searched; a pytest case holds such a sweep.
@@ -75,6 +83,14 @@ Figures are schematic with the extracted CCCDBA core unless named otherwise, fro
 **X1's lag not brought down by removing its n loop.** With X1 at half the f0 current its mirror nodes are slower, because gm halves while the wiring, cascode drains and the loop output drain do not. Its output copies lag 44 mrad at 1 MHz at tt (41 to 48 mrad over the corners, cccda block bench). Removing the n loop and the buffer in front of X1 took out two poles, and the halved current put about as much back. The shape row is met through X0 and the summers.
 
 **Buffer feed at 95 to 98 mV at code 511.** The CCCDBA buffer feeds keep 95 to 98 mV above Vdsat at f0 code 511 on the slow corners in the filter (range bench), against 0.1 V, because the z nodes sit a few mV above vmid there. The block bench gives 103 mV with z held at vmid. Unchanged from the first cut.
+
+**Buffer noise rose with a larger diode ratio.** With the CCCDBA buffer's diodes, feed and sink at four times its output pair, the band-pass noise rose from 15.35 to 18.41 nA (split of the noise deck at ss_hot, code 121). The buffer's diodes sit on z, so the feed and sink currents flow through z and their noise is injected there at full weight, while only the part that reaches w falls with the ratio. A ratio of one is the optimum (15.37 nA at a half, 15.89 nA at a quarter), and the buffer keeps its sizes.
+
+**Level-shifted diodes in X1 gave little and broke the top code.** X1's constrained diodes took their gates through a 150 kohm rppd carrying an eighth of the loop current, which let the diodes and copies go from gm/ID 9.5 to 5. The diodes fell from 19.0 to 14.2 nA^2, but the two shift sources, mirrored from gm/ID 14 and 15 references, added 3.9 nA^2, so X1 fell by only 2.8 nA^2. The shift grows with the current and reaches 1.09 V at 58 uA (Q code 31), which left xbottom_p at -336 mV at ss_hot (cccda block bench). Not built; the scaled middle stages and a quieter X1 bias were taken instead.
+
+**Longer channels on the turn stages cost lag or headroom.** The CCCDBA's p-path turn diodes and z copies at twice L cut 2.8 nA^2 and raised the p-to-z lag at 1 MHz from 46.5 to 59.8 mrad (cccdba block bench, ss_hot). X1's turn diodes and output copies at twice L gave 61 mrad and -148 mV at 29 uA. Both were rejected.
+
+**Shape error over 14% at ff_cold after the larger middle stages.** The larger first copies add 3.3 mrad to the CCCDBA's p-to-z path and 2.3 to 2.8 mrad to X1, and the all-pass error at the trimmed code went from 13.8 to 14.27% (ac, ff_cold). The series rppd went from l = 1.8 um to 2.0 um (about 300 ohm), which gives 12.93%.
 
 **Input copier gain of 0.990 and offset of +1.33 uA with 0.6 um PMOS copies.** The first cccda_input (30 uA, PMOS mirror 16u/0.6u uncascoded) read a gain of -0.990 at vmid, -0.985 at vmid + 0.5 V and an offset of +1.33 uA (cccda_input_block, tt). The PMOS copies sit at VSD = vdd/2 against 0.95 V on their diode, and a 0.6 um PMOS has gm/gds of about 200. Fixed by wide-swing cascodes on both halves, with the diode side cascoded too: gain 1.0005, offset -45 nA.
 
@@ -108,7 +124,8 @@ Each attempt has a record of its own in doc/attempts (the change, the run, the f
 | noise | 2 | CCCDBA reference at full ib, PMOS mirrors at L = 1 um | 17.8 nA at ff_cold |
 | noise | 3 | X1 drawn like the CCCDBA | 19.2 nA at ff_cold |
 | noise | 4 | changed design: X1 on z1 without its n loop, CCCDBA reference at 4 ib, X0 without its p loop | 15.39 nA at ss_hot, trimmed code 121 |
+| noise | 5 | middle stages of X1 (four times) and of the CCCDBA's p path (twice) scaled up, X1's bias at eight times its output pair, rppd at about 300 ohm | 13.90 nA at ss_hot, trimmed code 122, met |
 | function | 1 to 3 | first cut and its mirror reworks | 30.0%, 27.9%, 25.1% |
 | function | 4 | changed design, faster X0 and summers | 13.8% at ff_cold, met |
 
-The band-pass noise stays pending with its best figure of 15.39 nA (limit 15 nA).
+Both rows are met by the changed design.
