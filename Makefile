@@ -77,7 +77,7 @@ test: gmid pytest signoff pending
 
 # plots of the datasheet, from the typical run of the ac bench
 plots: fixture build/gds/cccdba.gds
-	-signoff sim $(CONFIG) ac --corner tt
+	-signoff sim $(CONFIG) ac --corner tt --samples 0 --out build/plots
 	$(PYTHON) -m dietune.plots
 
 clean:

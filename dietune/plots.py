@@ -9,9 +9,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import measure  # noqa: E402
+from . import measure, trim  # noqa: E402
 
-RECORD = Path("build/signoff/dietune.sim.ac/spec/ac/tt/ac.txt")
+RECORD = Path(f"build/plots/spec/ac/tt/ac_{trim.NOMINAL_F0_CODE}_{trim.NOMINAL_Q_CODE}.txt")
 LABELS = {"lp": "low-pass", "bp": "band-pass", "hp": "high-pass", "bs": "band-stop", "ap": "all-pass"}
 
 
@@ -28,7 +28,7 @@ def response(record=RECORD, out=Path("doc/response_tt.png")):
     magnitude.legend(fontsize=8)
     for axis in (magnitude, phase):
         axis.grid(True, which="both", alpha=0.3)
-    magnitude.set_title("dietune outputs at the nominal codes, tt, schematic")
+    magnitude.set_title("dietune outputs at the nominal codes, tt, schematic with extracted CCCDBA")
     figure.tight_layout()
     figure.savefig(out, dpi=80)
     print(f"written {out}")
