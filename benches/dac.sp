@@ -28,9 +28,9 @@ rf6 df6 f0c6 1k
 rf7 df7 f0c7 1k
 rf8 df8 f0c8 1k
 
-* nominal Q code 15
-vq0 dq0 0 {vdd}
-vq1 dq1 0 {vdd}
+* nominal Q code 12
+vq0 dq0 0 0
+vq1 dq1 0 0
 vq2 dq2 0 {vdd}
 vq3 dq3 0 {vdd}
 vq4 dq4 0 0

@@ -89,9 +89,11 @@ xsa if0a vss da da sg13_hv_pmos w=32u l=0.4u ng=4 as=8.48p ad=6.08p ps=50.12u pd
 xpb db pf vdd vdd sg13_hv_pmos w=32u l=4u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 xsb if0b vss db db sg13_hv_pmos w=32u l=0.4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
-* Q DAC, units of I_f0/32, because X1 is half a cccdba loop
-xquon qdon pf vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=4.68u pd=4.68u
-xqson iq vss qdon qdon sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Q DAC, I_Q = I_f0 (qcode + 3)/32
+* the floor of three units keeps Q near 8 at f0 code 0 and Q code 0, where every loop is
+* in weak inversion and the f0 loop's lag takes about 0.08 off 1/Q
+xquon qdon pf vdd vdd sg13_hv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xqson iq vss qdon qdon sg13_hv_pmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xqu0 qd0 pf vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=4.68u pd=4.68u
 xqs0 iq qn0 qd0 qd0 sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xqu1 qd1 pf vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.38p ps=9.36u pd=4.76u

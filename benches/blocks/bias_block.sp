@@ -1,6 +1,6 @@
 dietune bias distributor, output currents, supply and headroom
 
-.param f0code=87 qcode=15
+.param f0code=87 qcode=12
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
 * reference and supply
@@ -64,14 +64,14 @@ xl3 l3 l3 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * nominal codes
 op
 let if0_code87_ua = i(vmeas_a) * 1e6
-let iq_q15_ua = i(vmeas_q) * 1e6
-* the Q DAC unit is I_f0/32, so Q code 15 gives half the f0 current
-let q_ratio_error_pct = (2 * i(vmeas_q) / i(vmeas_a) - 1) * 100
+let iq_q12_ua = i(vmeas_q) * 1e6
+* I_Q = I_f0 (qcode + 3)/32, so Q code 12 gives 15/32 of the f0 current
+let q_ratio_error_pct = (32 * i(vmeas_q) / (15 * i(vmeas_a)) - 1) * 100
 let ix0_ua = i(vmeas_x) * 1e6
 let is1_ua = i(vmeas_1) * 1e6
 let idd_ua = i(vidd) * 1e6
 echo "if0_code87_ua = $&if0_code87_ua"
-echo "iq_q15_ua = $&iq_q15_ua"
+echo "iq_q12_ua = $&iq_q12_ua"
 echo "q_ratio_error_pct = $&q_ratio_error_pct"
 echo "ix0_ua = $&ix0_ua"
 echo "is1_ua = $&is1_ua"

@@ -1,6 +1,6 @@
 cccda block bench, damping copy X1
 
-.param ibq=5u
+.param ibq=4.69u
 .include cells/cccda.spice
 
 vdd vdd 0 {vdd}
@@ -41,7 +41,7 @@ set devices = ( $devices xturncasc_n.nsg13_hv_nmos xturn_n.nsg13_hv_nmos xturn_p
 set devices = ( $devices xztop2.nsg13_hv_pmos xzbottom2.nsg13_hv_nmos xzcasc2.nsg13_hv_nmos )
 set devices = ( $devices xztop4.nsg13_hv_pmos xzbottom3.nsg13_hv_nmos xzcasc3.nsg13_hv_nmos )
 
-* nominal operating point, 5 uA (f0 code 87, Q code 15)
+* nominal operating point, 4.69 uA (f0 code 87, Q code 12)
 op
 let x1_idd_ua = -i(vddq)*1e6
 print x1_idd_ua
@@ -56,7 +56,7 @@ foreach d $devices
   end
 end
 print x1_margin_min_mv
-echo "x1 at 5 uA limited by $limit"
+echo "x1 at 4.69 uA limited by $limit"
 
 * gains, terminal resistance and lag of the output copies against the p current
 ac dec 40 1k 100meg
@@ -82,32 +82,32 @@ setplot noise2
 let x1_noise_na = onoise_total/1k*1e9
 print x1_noise_na
 
-* headroom at f0 code 511 with Q code 15 (29 uA) and Q code 31 (58 uA)
-alter iq dc=29u
+* headroom at f0 code 511 with Q code 12 (27 uA) and Q code 31 (62 uA)
+alter iq dc=27.2u
 op
-let x1_29u_margin_min_mv = 1e6
+let x1_27u_margin_min_mv = 1e6
 foreach d $devices
   let margin = (abs(@n.xq.$d$dsv)-abs(@n.xq.$d$dsat))*1e3
-  if margin < x1_29u_margin_min_mv
-    let x1_29u_margin_min_mv = margin
+  if margin < x1_27u_margin_min_mv
+    let x1_27u_margin_min_mv = margin
     set limit = $d
   end
 end
-print x1_29u_margin_min_mv
-echo "x1 at 29 uA limited by $limit"
-alter iq dc=58u
+print x1_27u_margin_min_mv
+echo "x1 at 27 uA limited by $limit"
+alter iq dc=61.6u
 op
-let x1_58u_idd_ua = -i(vddq)*1e6
-print x1_58u_idd_ua
-let x1_58u_margin_min_mv = 1e6
+let x1_62u_idd_ua = -i(vddq)*1e6
+print x1_62u_idd_ua
+let x1_62u_margin_min_mv = 1e6
 foreach d $devices
   let margin = (abs(@n.xq.$d$dsv)-abs(@n.xq.$d$dsat))*1e3
-  if margin < x1_58u_margin_min_mv
-    let x1_58u_margin_min_mv = margin
+  if margin < x1_62u_margin_min_mv
+    let x1_62u_margin_min_mv = margin
     set limit = $d
   end
 end
-print x1_58u_margin_min_mv
-echo "x1 at 58 uA limited by $limit"
+print x1_62u_margin_min_mv
+echo "x1 at 62 uA limited by $limit"
 .endc
 .end
