@@ -48,7 +48,7 @@ Each entry gives what failed, its cause and its fix. Figures are schematic figur
 
 **Q of 1.14 at the architecture's nominal Q code 15.** X1's p terminal (4.55 kohm at 10 uA) was not drawn like the CCCDBA loops (3.3 kohm), so Q = (R_p1 + R_w)/R_2 was about 1.2 before the excess phase. The nominal Q code was re-centred to 23 for the first integration, and back to 15 once X1's loop was redrawn (see above).
 
-**Limit cycle at f0 code 0 and Q code 0 after a 5 uA step.** At code 0 the f0 current is 0.11 uA and X1 carries 7 nA, so a 5 uA input step is 45 times the f0 current. The band-pass then falls into a sustained oscillation of about 6 uA at 59 kHz, against a small-signal f0 of 26 kHz and Q of 13.6 (tt, schematic with the extracted CCCDBA core, a 200 us transient of the step bench's deck). A 10 nA step decays. The step bench now steps each case by the same fraction of its f0 current (5 uA at code 511), which judges small-signal stability, and the large-signal case is listed in the pending list until the loops are shown to recover from it. The changed design still holds a limit cycle there, about 0.6 uA peak at 103 kHz 400 us after the step (tt, same deck).
+**Limit cycle at f0 code 0 and Q code 0 after a 5 uA step.** At code 0 the f0 current is 0.11 uA and X1 carries 7 nA, so a 5 uA input step is 45 times the f0 current. The band-pass then falls into a sustained oscillation of about 6 uA at 59 kHz, against a small-signal f0 of 26 kHz and Q of 13.6 (tt, schematic with the extracted CCCDBA core, a 200 us transient of the step bench's deck). A 10 nA step decays. The step bench now steps each case by the same fraction of its f0 current (5 uA at code 511), which judges small-signal stability, and the large-signal case is listed in the pending list until the loops are shown to recover from it. The changed design still holds a limit cycle there, about 0.6 uA peak at 103 kHz 400 us after the step, and about 0.25 uA peak at 92 kHz with the damping floor of three Q DAC units (tt, same deck).
 
 ## Benches and measurements
 
@@ -91,6 +91,20 @@ Figures are schematic with the extracted CCCDBA core unless named otherwise, fro
 **Longer channels on the turn stages cost lag or headroom.** The CCCDBA's p-path turn diodes and z copies at twice L cut 2.8 nA^2 and raised the p-to-z lag at 1 MHz from 46.5 to 59.8 mrad (cccdba block bench, ss_hot). X1's turn diodes and output copies at twice L gave 61 mrad and -148 mV at 29 uA. Both were rejected.
 
 **Shape error over 14% at ff_cold after the larger middle stages.** The larger first copies add 3.3 mrad to the CCCDBA's p-to-z path and 2.3 to 2.8 mrad to X1, and the all-pass error at the trimmed code went from 13.8 to 14.27% (ac, ff_cold). The series rppd went from l = 1.8 um to 2.0 um (about 300 ohm), which gives 12.93%.
+
+The next entries were met on the third attempt on X1, which raised the damping floor at the low codes and balanced X1's damping terminal. "Filter deck" means a run of the sign-off decks outside signoff, through the same corner header.
+
+**Low-pass THD held near 0.5% by third harmonic after the terminal was balanced.** With X1's output PMOS 8 times wider (192u/2u, diodes 8 times) the low-pass HD2 at ss_hot, code 87 fell from 0.60% to 0.10%, but THD only fell from 0.82% to 0.53%, because HD3 stayed at 0.52% (thd bench, harmonics of the bench's own record). Cause: the HD3 is made at z2, where X2's buffer and X3's p terminal carry the integrator current in series (38 mV each at 200 kHz), and the integrator passes it to z1. X1 does not make it. With X1 replaced by a linear resistor of the same value the low-pass HD3 was 0.53% (filter deck, ss_hot, code 87). A damping element with about 2% HD3 of the expanding kind would cancel half of it, but a class-AB loop near the CCCDBA's density gives 0.1 to 0.4% even at four times the width (loop deck). Fix: none in X1. THD stays at 0.52 to 0.55% at ss_hot, code 87, against the 0.5% aim.
+
+**A balanced output PMOS at l 2u doubled X1's lag.** The 192u/2u PMOS put about 100 fF of drain and overlap capacitance on bottom_p, and X1's copies lagged 88 mrad at 1 MHz against 50 mrad on main (cccda block, ss_hot). Fix: the same balance at l 1u and half the width, which lags 60 mrad at that size and 46 to 58 mrad in the final loop.
+
+**Q at f0 code 511 fell to 0.75 with a wide, sparse loop.** X1 at 30u/2u NMOS and 96u/1u PMOS needed only 3.6 uA for Q = 1 at the nominal code, so it ran at a lower density than the CCCDBA. Its R then kept falling as 1/I toward code 511 while the CCCDBA's fell as 1/sqrt(I), and range_q_high read 0.753 at ss_hot (limit 0.8). Fix: a smaller, denser loop (18u/2u NMOS, 38u/1u PMOS), which keeps the ratio R(5.8 I)/R(I) within 4% of the CCCDBA's. range_q_high is 0.84 to 0.86 on the slow corners.
+
+**X1's turn cascode at -324 mV at f0 code 511, Q code 31.** The denser loop and the Q floor put 62 uA into X1 at that code, and the 10u/1u turn PMOS diode at 4 times that current took 2.05 V of VSG, leaving xbottomcasc_p 0.13 V of VDS (range bench, ss_hot; main -205 mV). Fix: the turn PMOS diode and the output PMOS copies widened (now 21u/1u at 6 times the current, copies 3.5u/1u), which leaves -132 mV at ss_hot and -94 mV at ss_cold.
+
+**Band-pass noise up by 0.35 nA with Q centred at 1.00.** With the balanced loop centred for Q = 1.00 at tt (main 1.04), the noise at ss_hot, trimmed code rose from 13.90 to 14.28 nA. Only 6 nA^2 of it was X1. X2 and X3 rose by 4 nA^2 because Q at that code fell from 1.02 to 0.97, which widens the band-pass noise bandwidth (split of the noise bench's deck by generator). Fix: X1's first copies and turn stage at 6 times the loop current and its feed, sink, diodes and PMOS reference at 12 times, which give 13.80 nA (noise bench, ss_hot, code 122), for about 60 uA of supply.
+
+**Wrong direction when re-centring with a smaller loop.** A loop scaled down at the same current was expected to need less current for Q = 1. It needs more, because R at a fixed density goes as 1/I, so a smaller loop has a higher R at the same current. The current at the nominal code is set by R and the loop's gm/ID together (I = 1/(R gm/ID)), and a loop near the CCCDBA's density therefore needs about half the f0 current whatever its size.
 
 **Input copier gain of 0.990 and offset of +1.33 uA with 0.6 um PMOS copies.** The first cccda_input (30 uA, PMOS mirror 16u/0.6u uncascoded) read a gain of -0.990 at vmid, -0.985 at vmid + 0.5 V and an offset of +1.33 uA (cccda_input_block, tt). The PMOS copies sit at VSD = vdd/2 against 0.95 V on their diode, and a 0.6 um PMOS has gm/gds of about 200. Fixed by wide-swing cascodes on both halves, with the diode side cascoded too: gain 1.0005, offset -45 nA.
 
