@@ -4,8 +4,10 @@ CONFIG := signoff/dietune.toml
 BENCHES := trim range dac ac thd noise tran step drift
 BLOCKS := cccdba_block cccda_block cccda_input_block summer_block bias_block
 CORNER ?= tt
+# cores that each signoff sim of a record may take
+JOBS ?= 8
 
-.PHONY: all fixture gmid typical blocks crossings mismatch layout picture test pytest signoff pending plots clean
+.PHONY: all fixture gmid typical blocks crossings mismatch budget layout picture test pytest signoff pending plots clean
 
 all: typical
 
@@ -47,18 +49,26 @@ blocks:
 # missed figure is a result here, so the record is written whatever the benches print
 CROSSINGS := ss_cold,ff_hot_3v0,ss_hot_bcs,ff_cold_wcs
 crossings: fixture build/gds/cccdba.gds
-	-signoff sim benches/crossings.toml $(BLOCKS) --schematic --corner $(CROSSINGS) --out build/crossings/blocks
-	-signoff sim benches/crossings.toml trim range --corner $(CROSSINGS) --out build/crossings/filter
+	-signoff sim -j $(JOBS) benches/crossings.toml $(BLOCKS) --schematic --corner $(CROSSINGS) --out build/crossings/blocks
+	-signoff sim -j $(JOBS) benches/crossings.toml trim range --corner $(CROSSINGS) --samples 0 --out build/crossings/filter
 	$(PYTHON) -m dietune.records crossings build/crossings/blocks/spec build/crossings/filter/spec \
 		--corners $(CROSSINGS) --out doc/crossings.md \
-		--run "signoff sim benches/crossings.toml $(BLOCKS) --schematic; trim range, both at --corner $(CROSSINGS)"
+		--run "signoff sim benches/crossings.toml $(BLOCKS) --schematic; trim range --samples 0, both at --corner $(CROSSINGS)"
 
 # 30 fixed-seed mismatch samples of the untrimmed f0, the trimmed peak gain and the offsets,
 # at tt and at ff_cold, where the trimmed peak gain is highest
 mismatch: fixture build/gds/cccdba.gds
-	-signoff sim $(CONFIG) trim offset --samples 30 --corner tt,ff_cold --out build/mismatch
+	-signoff sim -j $(JOBS) $(CONFIG) trim offset --samples 30 --corner tt,ff_cold --out build/mismatch
 	$(PYTHON) -m dietune.records mismatch build/mismatch/spec --out doc/mismatch.md \
 		--run "signoff sim $(CONFIG) trim offset --samples 30 --corner tt,ff_cold"
+
+# the error budget's runs: one factor moved at a time from the typical corner, and the
+# sign-off corners, with the band-pass noise split by part of the filter
+BUDGET_CORNERS := tt,tt_wcs,tt_bcs,ss_typ,ff_typ,tt_0c,tt_70c,tt_3v0,tt_3v6,ss_cold,ss_hot,ff_cold
+budget: fixture build/gds/cccdba.gds
+	-signoff sim -j $(JOBS) benches/budget.toml trim noise_paths --corner $(BUDGET_CORNERS) --samples 0 --out build/budget
+	$(PYTHON) -m dietune.records budget build/budget/spec --corners $(BUDGET_CORNERS) --out doc/budget_runs.md \
+		--run "signoff sim benches/budget.toml trim noise_paths --corner $(BUDGET_CORNERS) --samples 0"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -184,6 +184,20 @@ def run_noise(simulator):
     return judge(cases, codes, "bp_noise_na")
 
 
+def run_noise_paths(simulator):
+    """Band-pass noise by top-level part at the nominal and the trimmed code, in nA rms, for
+    the error budget; the parts add in power to the noise bench's figure."""
+    codes = judged_codes(Readings(simulator))
+    figures = {}
+    for case, code in codes.items():
+        parts = simulator.noise_paths(code, trim.NOMINAL_Q_CODE)
+        for owner, power in sorted(parts.items()):
+            figures[f"{owner}_na_{case}"] = math.sqrt(power)
+        figures[f"bp_noise_na_{case}"] = math.sqrt(sum(parts.values()))
+    figures["trimmed_code"] = codes["trimmed"]
+    return figures
+
+
 STEP_START = 2e-6
 STEP_WINDOW = (10e-6, 12e-6)
 
@@ -232,7 +246,7 @@ def run_step(simulator, amplitude=5e-6):
 
 
 BENCHES = {"trim": run_trim, "range": run_range, "ac": run_ac, "thd": run_thd, "noise": run_noise,
-           "step": run_step}
+           "step": run_step, "noise_paths": run_noise_paths}
 
 
 def main(argv=None):

@@ -1,4 +1,5 @@
-"""Records kept outside the sign-off run: the crossings of the ranges and the mismatch record."""
+"""Records kept outside the sign-off run: the crossings of the ranges, the mismatch record and the
+runs of the error budget."""
 
 import argparse
 import math
@@ -7,7 +8,7 @@ import sys
 from pathlib import Path
 
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-LOGS = ("run.log", "command.log")
+LOGS = ("run.log", "post.log", "command.log")
 
 
 class RecordError(RuntimeError):
@@ -128,12 +129,19 @@ HEADINGS = {
                 "currents over fixed-seed mismatch samples at the typical corner, and at the fast cold corner, where the "
                 "trimmed peak gain is highest. Written by `make mismatch` from the run "
                 "`{run}`, on the schematic with the extracted CCCDBA core.\n\n",
+    "budget": "# Runs of the error budget\n\nThe trim bench and the band-pass noise by part of the filter at the typical "
+              "corner with one factor moved at a time, and at the sign-off corners. Written by `make budget` from the "
+              "run `{run}`, on the schematic with the extracted CCCDBA core. The error budget in budget.md quotes "
+              "these figures. In the noise_paths table each part is the noise of that instance's devices at the "
+              "band-pass output in nA rms, at the nominal code and at the code that the trim picks at that corner; "
+              "rz1 and rz2 are the capacitors' series resistors, loads the next stages and bench the source "
+              "resistance and the bench's supplies.\n\n",
 }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["crossings", "mismatch"])
+    parser.add_argument("record", choices=["crossings", "mismatch", "budget"])
     parser.add_argument("spec", nargs="+", help="the spec folders of signoff sim runs")
     parser.add_argument("--corners", default="")
     parser.add_argument("--out", help="document to write, with the run named in its first paragraph")
@@ -144,7 +152,7 @@ def main(argv=None):
         for spec in args.spec:
             for bench, by_run in runs(spec).items():
                 found.setdefault(bench, {}).update(by_run)
-        if args.record == "crossings":
+        if args.record in ("crossings", "budget"):
             text = crossings_table(found, [corner for corner in args.corners.split(",") if corner])
         else:
             table, summary = mismatch_table(found, MISMATCH_FIGURES)

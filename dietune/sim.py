@@ -54,9 +54,9 @@ class Filter:
             raise SimulationError(f"ngspice failed on {deck}: {failed.group(0) if failed else result.returncode}")
         return output
 
-    def ac(self, f0code, qcode, start=10e3, stop=10e6, points=60):
+    def ac(self, f0code, qcode, start=10e3, stop=10e6, points=60, name=None):
         """Complex response of the five outputs to a unit Norton input current."""
-        name = f"ac_{f0code}_{qcode}"
+        name = name or f"ac_{f0code}_{qcode}"
         vectors = " ".join(f"i({source})" for source in OUTPUT_SOURCES.values())
         body = "\n".join([
             "isrc vmid iin dc 0 ac 1",
@@ -90,6 +90,28 @@ class Filter:
         ])
         log = self.run(name, self.deck(f"dietune band-pass noise, f0 code {f0code}, Q code {qcode}", f0code, qcode, body))
         return printed(log, "bp_noise_na")
+
+    def noise_paths(self, f0code, qcode, start=1e3, stop=10e6):
+        """Band-pass output noise power by instance of the top level, in nA^2, from ngspice's
+        totals per generator; the parts must add up to the total within 1%."""
+        name = f"noise_paths_{f0code}_{qcode}"
+        body = "\n".join([
+            "isrc vmid iin dc 0 ac 1",
+            "hprobe nbp 0 vbp 1",
+            ".control",
+            # the trailing 1 asks for a summary per generator
+            f"noise v(nbp) isrc dec 20 {start:g} {stop:g} 1",
+            "setplot noise2",
+            f"print all > {name}.txt",
+            ".endc",
+        ])
+        self.run(name, self.deck(f"dietune band-pass noise by path, f0 code {f0code}, Q code {qcode}",
+                                 f0code, qcode, body))
+        try:
+            text = (self.folder / f"{name}.txt").read_text()
+        except OSError as error:
+            raise SimulationError(f"no noise summary: {error}") from error
+        return noise_by_instance(text)
 
     def transient(self, name, f0code, qcode, source, stop, step, vectors, start=0.0):
         """A transient of the powered filter driven by the Norton source line given, recording the outputs named."""
@@ -192,3 +214,57 @@ def mos_paths(texts, top, prefix):
         raise SimulationError(f"subcircuit {top} not found")
     walk(top, prefix)
     return paths
+
+
+
+def instance_owner(path):
+    """The top-level part that a noise generator's path belongs to: x0 to x3, xbias and the
+    summers by name, the two series resistors with their capacitors as rz1 and rz2, the loads
+    of the outputs, and the bench's own sources."""
+    fields = re.sub(r"^[a-z]\.", "", path).split(".")
+    if fields[0] != "xdut":
+        return "loads" if fields[0].endswith("_load") else "bench"
+    name = fields[1] if len(fields) > 1 else "xdut"
+    if re.match(r"x(c1|r1)", name):
+        return "rz1"
+    if re.match(r"x(c2|r2)", name):
+        return "rz2"
+    return name
+
+
+def noise_by_instance(text):
+    """Output noise power of each top-level part in nA^2, from 'print all' of the noise2 plot.
+
+    A generator's total line repeats the sum of its parts, so only the leaves count: the keys
+    that no other key extends with an underscore. The leaves must add up to onoise_total
+    within 1%, so a part counted twice or missed fails."""
+    total, values = None, {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        key, equals, value = line.partition("=")
+        key = key.strip()
+        try:
+            number = float(value) if equals else None
+        except ValueError:
+            number = None
+        if number is None:
+            raise SimulationError(f"unparsed noise summary line: {line.strip()}")
+        if key == "onoise_total":
+            total = number
+        elif key.startswith("onoise_total_"):
+            # a model may name two generators alike, so equal keys add
+            values[key] = values.get(key, 0.0) + number ** 2
+    if total is None or not values:
+        raise SimulationError("no onoise_total in the noise summary")
+    extended = {key[:index] for key in values for index, char in enumerate(key) if char == "_"}
+    parts = {}
+    for key in values:
+        if key in extended:
+            continue
+        owner = instance_owner(key[len("onoise_total_"):].split(" ")[0])
+        parts[owner] = parts.get(owner, 0.0) + 1e18 * values[key]
+    added, expected = sum(parts.values()), 1e18 * total ** 2
+    if abs(added - expected) > 0.01 * expected:
+        raise SimulationError(f"noise parts add to {added:.4g} nA^2 against {expected:.4g}")
+    return parts

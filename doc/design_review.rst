@@ -219,7 +219,7 @@ The merged change moved X1's p terminal onto z1, so the current that X1 draws is
      - At f0 code 0 and Q code 0 X1 runs at 3.55 nA; Q is 178.6 at ff_cold (22.9 at ss_cold), so the loop lag that the rppd no longer cancels at the low codes leaves 8.7% of the damping, against 3% (one sigma) of damping spread from the loops alone. About 3 to 12% of dice would oscillate there.
      - high
      - a damping floor at the low codes, worked in the third attempt on X1 and the Q DAC
-     - see the third attempt below
+     - closed by the third attempt below: the highest Q that the codes allow is 7.5 to 8.5
    * - 2
      - Noise at ss_hot, trimmed code 121, is 15.39 nA; X1 carries about 41% of it, the open p path of X2 14%, and the plan of record's premises (the fast cold corner as the worst, open terminals as silent, L of at least 2 um) no longer hold.
      - high
@@ -234,7 +234,7 @@ The merged change moved X1's p terminal onto z1, so the current that X1 draws is
      - The low-pass THD is the second harmonic of X1's damping terminal, whose NMOS and PMOS halves bend differently; a deck of that terminal alone matches all eight THD figures within 0.06%, and a 20% bias cut takes ss_hot to 0.99%.
      - medium
      - the halves of X1's output pair balanced, with the Q ratio re-centred, in the third attempt
-     - see the third attempt below
+     - closed by the third attempt below: 0.30 to 0.54%, third harmonic made at z2
    * - 5
      - At f0 the band-pass peak is now g_X0 g_X3(n to z) g_X1(p to ibp), with no ratio to cancel the copy errors: 3 sigma of 6.1 to 6.5%, so +0.43 dB at ff_cold reaches +0.98 dB at 3 sigma. The locked mismatch row runs at tt only.
      - low
@@ -245,3 +245,53 @@ The merged change moved X1's p terminal onto z1, so the current that X1 draws is
      - low
      - Q against both codes is given from measurement; the headroom miss stays listed
      - the Q table of the third attempt; x1_headroom in the pending list
+
+Third attempt on X1: damping floor and balanced damping terminal
+----------------------------------------------------------------
+
+Findings 1 and 4 of the review above were answered by one change of X1 and the Q DAC. The Q DAC keeps three units on at every code, so I_Q = I_f0 (qcode + 3)/32 and the damping no longer falls toward nothing at Q code 0. X1's output PMOS was widened so that its N and P halves bend alike, its loop was made smaller and denser so that its resistance follows the CCCDBA's over the f0 codes, and the nominal Q code became 12. The change was not reviewed again by an independent reviewer; the cases below were worked by running the benches on it. The state column names the run; "sign-off run" is ``signoff run signoff/dietune.toml`` at the four corners on the schematic with the extracted CCCDBA core, as ``make test`` runs it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 26
+
+   * - #
+     - case worked
+     - severity
+     - outcome
+     - state
+   * - 1
+     - Highest Q that the codes allow (f0 code 0, Q code 0) with the damping floor
+     - high
+     - Q 7.5 to 8.5 against 22.9 to 178.6 before; the step bench judges its ringing in a window scaled by Q/f0
+     - closed: ringing below 2e-4% at every corner (step bench, sign-off run)
+   * - 2
+     - Low-pass THD with the balanced terminal, at the nominal and the trimmed code
+     - medium
+     - HD2 of X1 fell from 0.60 to 0.10% at ss_hot; the HD3 of about 0.5% comes from z2, where X2's buffer and X3's p terminal carry the integrator current in series, and stays
+     - 0.30 to 0.54% (thd bench, sign-off run); the 0.3% stretch goal stays unmet in the pending list
+   * - 3
+     - Q at f0 code 511 with the denser loop (Q law across the f0 codes)
+     - medium
+     - a wide, sparse loop gave 0.75; the smaller loop keeps R(5.8 I)/R(I) within 4% of the CCCDBA's
+     - 0.84 to 0.90 at code 511, 1.04 to 1.09 at the range_low code (range bench, sign-off run)
+   * - 4
+     - X1's headroom at f0 code 511 and Q code 31 with 62 uA in the loop
+     - medium
+     - the turn PMOS diode and the output copies widened; the feed and turn cascode stay short of the aim
+     - open: -94 mV at ss_cold and -132 mV at ss_hot (range bench, sign-off run), x1_headroom in the pending list
+   * - 5
+     - Band-pass noise at the trimmed code with Q centred at 1.00
+     - medium
+     - X1's first copies and turn stage at 6 times the loop current and its feed, sink, diodes and reference at 12 times
+     - 13.80 nA at ss_hot, code 122; 11.3 to 13.8 nA at every corner and judged code (noise bench, sign-off run)
+   * - 6
+     - Lag of the wider output PMOS inside the two-integrator loop, and the shape error
+     - medium
+     - the output PMOS at l = 1 um and half the width: 46 to 58 mrad at 1 MHz in X1's block bench
+     - shape error 8.6 to 13.0% (ac bench, sign-off run)
+   * - 7
+     - A 5 uA step at f0 code 0 and Q code 0, 45 times the f0 current
+     - low
+     - the damping floor shrinks the limit cycle from 0.6 uA to 0.25 uA peak, at 92 kHz; it does not remove it
+     - open: large_step_code0 in the pending list

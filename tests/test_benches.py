@@ -67,3 +67,37 @@ def test_mos_paths_follow_the_hierarchy():
 def test_mos_paths_of_a_missing_top_fail():
     with pytest.raises(sim.SimulationError):
         sim.mos_paths([NETLIST], "nothing", "xdut")
+
+
+# a noise summary in the form of ngspice's 'print all' of the noise2 plot: a MOS with its
+# total line and two parts (one named twice), a resistor inside a series-resistor cell, and
+# the bench's source resistor with its parts
+NOISE_SUMMARY = """onoise_total = 5.0e-09
+onoise_total_n.xdut.x1.xmn.nsg13_hv_nmos = 4.0e-09
+onoise_total_n.xdut.x1.xmn.nsg13_hv_nmos_flicker = 0.0
+onoise_total_n.xdut.x1.xmn.nsg13_hv_nmos_flicker = 2.4e-09
+onoise_total_n.xdut.x1.xmn.nsg13_hv_nmos_idid = 3.2e-09
+onoise_total_n.xdut.xr1.nr1_body thermal noise = 2.0e-09
+onoise_total_rsrc = 2.0e-09
+onoise_total_rsrc_thermal = 2.0e-09
+onoise_total_rsrc_1overf = 0.0
+onoise_total_n.xlp_load.xtop.nsg13_hv_pmos_idid = 1.0e-09
+"""
+
+
+def test_noise_parts_by_instance():
+    # the leaves add to 2.4^2 + 3.2^2 + 2^2 + 2^2 + 1^2 = 25 nA^2, the summary's total
+    parts = sim.noise_by_instance(NOISE_SUMMARY)
+    assert parts == pytest.approx({"x1": 16.0, "rz1": 4.0, "bench": 4.0, "loads": 1.0})
+
+
+def test_noise_parts_that_miss_the_total_fail():
+    with pytest.raises(sim.SimulationError, match="add to"):
+        sim.noise_by_instance(NOISE_SUMMARY.replace("onoise_total = 5.0e-09", "onoise_total = 6.0e-09"))
+
+
+@pytest.mark.parametrize("text", ["", "onoise_total_rsrc = 1e-9\n", NOISE_SUMMARY + "onoise_total_rx = nan?\n",
+                                  NOISE_SUMMARY + "garbled line\n"])
+def test_noise_summary_without_total_or_garbled_fails(text):
+    with pytest.raises(sim.SimulationError):
+        sim.noise_by_instance(text)

@@ -2,12 +2,13 @@
 
 dietune is a current-mode universal biquad for IHP SG13G2, built from sg13_hv devices on a 3.0 to 3.6 V supply for 0 to 70 C. It is an electronically tunable channel filter at 1 MHz with a Q of 1, meant to replace the off-chip ceramic filter in the low-IF section of a receiver. Its main figure is f0 after trim, within 3% of 1.0 MHz at every corner.
 
-The circuit is the two-CCCDBA, two-CCCDA, two-grounded-capacitor biquad of Tsukutani ("Electronically tunable CCCDBA-based current-mode universal biquad circuit", sections II and III). Each terminal is a class-AB MOS translinear loop whose resistance falls as the inverse square root of its bias current in strong inversion, so f0 follows the f0 bias current and Q follows the ratio of the Q bias to it. The low-pass and band-pass outputs are taken directly, and three class-AB summing mirrors form the high-pass, band-stop and all-pass outputs.
+The circuit is the two-CCCDBA, two-CCCDA, two-grounded-capacitor biquad of Tsukutani ("Electronically tunable CCCDBA-based current-mode universal biquad circuit", sections II and III), changed so that the damping CCCDA X1 draws its current from the first integrator's node z1. Each terminal is a class-AB MOS translinear loop whose resistance falls with its bias current (as its inverse square root in strong inversion, faster toward weak inversion), so f0 follows the f0 bias current and Q follows the ratio of the f0 current to the Q current. The bias distributor sets I_f0 = (f0code + 1) IREF/88 (10 uA at the nominal code 87) and I_Q = I_f0 (qcode + 3)/32; three Q DAC units stay on at every Q code, which keeps the damping from falling toward nothing at the low codes. The nominal Q code is 12. The low-pass and band-pass outputs are taken directly, and three class-AB summing mirrors form the high-pass, band-stop and all-pass outputs.
 
 ```
           -I_in
-  iin --> X0 ---+--> n3 [X3] z1 (C1) ---+--> p1 [X1] --> ibp
-                |     ^      |          |             +--> hp, bs, ap sums
+  iin --> X0 ---+--> n3 [X3] z1 (C1) --+--> p1 [X1] --> ibp
+                |     ^      |         |      (draws I_d = V1/R_p1 from z1: the damping)
+                |     |      |         +--> +I_d copies to the hp, bs and ap sums
                 |     |      +--> w2 --> n2 [X2] z2 (C2)
                 |     |                         |
                 |     +-- p3 <------------ w1 --+
@@ -17,54 +18,64 @@ The circuit is the two-CCCDBA, two-CCCDA, two-grounded-capacitor biquad of Tsuku
 
   iref --> [bias] --> I_f0 to X2 and X3, I_Q to X1, fixed currents to X0 and the summers
 ```
+
 | instance | cell | connections |
 |---|---|---|
-| X0 | cccda_input | n0 takes iin, four outputs deliver -I_in to n3 and the three summers, p0 open |
+| X0 | cccda_input | n0 takes iin, four outputs deliver -I_in to n3 and the three summers; it has no p loop |
 | X3 | cccdba | p3 from X2.w1, n3 takes -I_in, z1 on C1, w2 to X2.n, two -I_p3 copies to ilp and the high-pass summer, w1 open |
 | X1 | cccda | p1 on z1, so the current it draws (I_d = V1/R_p1) is the damping; five +I_d copies to ibp, the high-pass and band-stop summers and twice the all-pass summer; n1 and zp1 tied to vmid |
 | X2 | cccdba | n2 from X3.w2, z2 on C2, w1 to X3.p, p2 and w2 open |
 
+dietune has no logic: the codes are static pins and the trim is a procedure that the system runs (read f0 at the nominal code, estimate the code from the square-root law, step one code at a time to the code nearest 1.0 MHz). No logic bench or flow is built.
+
 ## Results
 
-Figures from `signoff run signoff/dietune.toml` as `make test` runs it, on the schematic, before the CCCDBA core was drawn, at the four corners of the specification (tt; ss at 3.0 V, 0 and 70 C; ff at 3.6 V, 0 C), with fixed-seed mismatch where a row asks for it.
+Every figure below is from `signoff run signoff/dietune.toml` as `make test` runs it, on the transistor netlists with the extracted CCCDBA core (C only) in both CCCDBA instances and the other cells from their schematics, at the four corners of the specification (tt; ss at 3.0 V, 0 and 70 C with the slow passives; ff at 3.6 V, 0 C with the fast passives), with fixed-seed mismatch where a row asks for it. The rows noise, thd and function are the worse of the nominal codes and the code that the trim picks at that corner.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| f0 after trim, distance from 1.0 MHz | 3% | 0.20% | tt | met |
-| Q at the trimmed code | 0.9 to 1.1 | 0.989 to 1.018 | ff_cold | met |
-| band-pass peak gain | +-1 dB | +0.33 dB | ff_cold | met |
-| band-pass peak gain, 8 mismatch samples | +-1 dB | +0.47 dB | tt | met |
-| f0 at the range_low code | 600 kHz or less | 596 kHz | ss_hot | met |
-| f0 at code 511 | 1800 kHz or more | 2169 kHz | ss_hot | met |
-| Q at the range_low code, at code 511 | 0.8 to 1.25 | 1.009 to 1.022, 0.893 to 0.932 | ss_cold | met |
-| f0 step nearest 600 kHz | 3% | 2.33% | ff_cold | met |
+| f0 after trim, distance from 1.0 MHz | 3% | 0.22% | tt | met |
+| Q at the trimmed code | 0.9 to 1.1 | 0.989 to 1.054 | ff_cold | met |
+| band-pass peak gain | +-1 dB | -0.24 to +0.36 dB | ff_cold | met |
+| band-pass peak gain, 8 mismatch samples | +-1 dB | -0.15 to +0.19 dB | tt | met |
+| f0 at the range_low code | 600 kHz or less | 599.8 kHz | ff_cold | met |
+| f0 at code 511 | 1800 kHz or more | 2186 kHz | ss_hot | met |
+| Q at the range_low code, at code 511 | 0.8 to 1.25 | 1.04 to 1.09, 0.84 to 0.90 | ss_cold | met |
+| f0 step nearest 600 kHz | 3% | 2.24% | ff_cold | met |
 | f0 DAC falls over 512 codes, and over 10 mismatch samples | 0 | 0 | every corner | met |
-| low-pass THD, 10 uA peak at 200 kHz | 1% | 0.60% | ss_hot | met |
-| band-pass noise, 1 kHz to 10 MHz | 15 nA rms | 19.2 nA | ff_cold | missed, pending |
-| supply current, tt, 3.3 V | 1.5 mA | 906 uA | tt | met |
-| whole filter from power-up, 1 MHz tone error | 1 dB | 0.30 dB | tt | met |
-| shape error of the five outputs, f0/4 to 4 f0 | 15% | 25.1% | ff_cold | missed, pending |
-| band-pass ringing after a step, code 511, Q code 0 | 1% | below 1e-7 % | every corner | met |
+| low-pass THD, 10 uA peak at 200 kHz | 1% | 0.54% | ss_hot, code 87 | met |
+| band-pass noise, 1 kHz to 10 MHz | 15 nA rms | 13.80 nA | ss_hot, code 122 | met |
+| supply current, tt, 3.3 V | 1.5 mA | 1106 uA | tt | met |
+| whole filter from power-up, 1 MHz tone error | 1 dB | 0.27 dB | tt | met |
+| power-up against the small-signal response | 1 dB | 0.12 dB | tt | met |
+| shape error of the five outputs, f0/4 to 4 f0 | 15% | 13.0% | ff_cold, code 66 | met |
+| band-pass ringing after a step, code 511 and the highest Q | 1% | below 2e-4 % | every corner | met |
 | model f0 against the transistors | 2% | not built | | pending |
-| stretch: low-pass THD | 0.3% | 0.60% | ss_hot | missed |
-| stretch: f0 drift, 0 to 70 C | 10% | 12.9% | ff_cold | missed |
+| stretch: low-pass THD | 0.3% | 0.54% | ss_hot | missed |
+| stretch: f0 drift, 0 to 70 C | 10% | 12.8% | ff_cold | missed |
 
-The untrimmed f0 at the nominal codes runs from 810 kHz (ss_hot) to 1197 kHz (ff_cold), and the trim lands within 0.2% of 1.0 MHz at every corner (schematic, same run). Every row that is not met, and every part of the specification not yet built, stands in `signoff/pending` with its reason. The response at the typical corner is drawn in `doc/response_tt.png` (`make plots`, schematic).
+The untrimmed f0 at the nominal codes runs from 810 kHz (ss_hot) to 1187 kHz (ff_cold), and the trim picks codes 66 (ff_cold) to 122 (ss_hot) and lands within 0.22% of 1.0 MHz (same run). The highest Q that the codes allow (f0 code 0, Q code 0) is 7.5 to 8.5. At f0 code 511 and Q code 31 the smallest VDS - Vdsat is -92 to -132 mV, in X1's feed and turn cascode, against an aim of +100 mV (listed as x1_headroom). Every row that is not met, and every part of the specification not yet built, stands in `signoff/pending` with its reason.
+
+Two planted faults are patches applied by `signoff run` to a copy of the project, each saying in its first lines that it is a deliberate test bug: `tests/faults/dac_bit7_copy.patch` (a wrong copy in the f0 DAC, caught by the dac_monotonic row) and `tests/faults/well_tap_span.patch` (n-well taps in long PMOS groups spaced too far apart for the latch-up distance, caught by DRC). Both are caught in the sign-off runs above.
+
+At the crossings of the ranges every trim and range figure holds its row's limit, and X1's headroom at Q code 31 reads -116 mV at ff_hot_3v0. Over 30 fixed-seed mismatch samples the untrimmed f0 spreads by 1.1% (one sigma) at tt, the trimmed band-pass peak gain stays 5.0 sigma from +1 dB at ff_cold, and the untrimmed output offset currents are 0.5 to 2.4 uA (one sigma), largest on the band-stop and all-pass outputs.
+
+Records outside CI, each with the run that made it: `doc/crossings.md` (each block's bench and the trim and range benches at the crossings of the ranges), `doc/mismatch.md` (30 fixed-seed samples at tt and ff_cold), `doc/budget.md` (the error budget, with the runs in `doc/budget_runs.md`), `doc/design_review.rst` (the reviews and their findings) and `doc/failures.md` (each failure met, with its cause and fix, and the attempts at each missed row in doc/attempts). The response at the typical corner is drawn in `doc/response_tt.png` (`make plots`, schematic with the extracted core).
 
 ## CCCDBA layout
 
-The CCCDBA core is drawn by `layout/cccdba.py` (gdstk) as one flat cell of 158 x 152 um in eight rows of folded sg13_hv devices, NMOS below and PMOS above, picture in `doc/cccdba_layout.png`. The script reads every device size and connection from `cells/cccdba.spice` and keeps only the placement groups and the order of the rows. Each loop pair and each mirror with its copies is interdigitated about a common centroid, with a dummy finger at each end of its row, and the bias and feed mirrors are split over two rows. Every PMOS group with its own source sits in its own n-well tied to that source, and a substrate tie strip runs between the rows. A new or renamed device stops the script until it is given a group.
+The CCCDBA core is drawn by `layout/cccdba.py` (gdstk) as one flat cell of 257 x 160 um (41,117 um2) in eight rows of folded sg13_hv devices, NMOS below and PMOS above, picture in `doc/cccdba_layout.png`. The script reads every device size and connection from `cells/cccdba.spice` and keeps only the placement groups and the order of the rows. Each loop pair and each mirror with its copies is interdigitated about a common centroid, with a dummy finger at each end of its row, and the bias and feed mirrors are split over two rows. Every PMOS group with its own source sits in its own n-well tied to that source, and a substrate tie strip runs between the rows. A new or renamed device stops the script until it is given a group.
 
 Drain and source columns rise on Metal1 to Metal2 tracks above their row, gates drop to tracks below it, and nets that join rows run on Metal3. The ports are labelled on their Metal3 lines. The netlist carries no wire estimates, because every bench of the filter simulates the extraction of the drawn core (C only).
 
-`signoff/cccdba.toml` carries DRC, LVS and the extraction, and one row on the core alone: the complex error of the p-to-z and n-to-minus-z current transfers at 1 MHz and 10 uA of f0 bias, with z held at vmid, p and n driven from 100 kohm in parallel with 1 pF, and w1 and w2 loaded by a second CCCDBA (`benches/cccdba.sp`). From `signoff run signoff/cccdba.toml` on the extracted layout:
+`signoff/cccdba.toml` carries DRC, LVS and the extraction, and one row on the core alone: the complex error of the p-to-z and n-to-minus-z current transfers at 1 MHz and 10 uA of f0 bias, with z held at vmid, p and n driven from 100 kohm in parallel with 1 pF, and w1 and w2 loaded by a second CCCDBA (`benches/cccdba.sp`). From `signoff run signoff/cccdba.toml` on the extracted layout, which signs off with SIGNOFF PASS:
 
 | corner | p to z | n to -z | limit |
 |---|---|---|---|
-| tt | 5.35% | 2.65% | 12% |
-| ss_cold | 5.23% | 2.60% | 12% |
-| ss_hot | 5.82% | 2.88% | 12% |
-| ff_cold | 5.05% | 2.51% | 12% |
+| tt | 4.91% | 2.55% | 12% |
+| ss_cold | 4.81% | 2.50% | 12% |
+| ss_hot | 5.38% | 2.77% | 12% |
+| ff_cold | 4.63% | 2.42% | 12% |
 
 `make layout` draws the core into build/gds/cccdba.gds and runs `layout/rules.py`, the project's own check of two of the kit's rules (LU.b, and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2), which must report no violation.
 
@@ -75,7 +86,7 @@ make          # every bench at the typical corner, with its table (build/typical
 make test     # pytest, then signoff run on each configuration in signoff/, then the pending list
 ```
 
-`make blocks` runs the block benches (CCCDBA, CCCDA, summing mirror, bias distributor) at every corner, and `make gmid` writes the gm/ID tables of the sg13_hv devices under build/gmid. `.ci/run` installs what the run needs and calls `make test`.
+`make blocks` runs the block benches (CCCDBA, CCCDA, input copier, summing mirror, bias distributor) at every corner, and `make gmid` writes the gm/ID tables of the sg13_hv devices under build/gmid. `make crossings`, `make mismatch` and `make budget` write the records of the same names in doc/; they run outside CI, for 15 to 30 minutes each on 8 cores. `.ci/run` installs what the run needs and calls `make test`.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -83,10 +94,10 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 
 | folder | contents |
 |---|---|
-| cells | one hand-written SPICE subcircuit a block (cccdba, cccda, summer, bias) and the top level dietune.spice |
-| benches | the sign-off decks, the shared fixture (written by make_fixture.py) and the block benches under blocks/ |
-| dietune | Python: gm/ID tables, measurements, the trim procedure, the command benches and their posts |
+| cells | one hand-written SPICE subcircuit a block (cccdba, cccda, cccda_input, summer, bias) and the top level dietune.spice |
+| benches | the sign-off decks, the shared fixture (written by make_fixture.py), the block benches under blocks/, the CCCDBA's own bench and the corner sets of the crossings and the budget |
+| dietune | Python: gm/ID tables, measurements, the trim procedure, the command benches and their posts, the records |
 | layout | the gdstk script of the CCCDBA core, its picture script and the project's own rule check |
 | signoff | the configurations, the copies of the locked limits and the pending list |
-| tests | pytest, with the project's own cases in tests/cases |
-| doc | design review table, failure notes, plots |
+| tests | pytest, with the project's own cases in tests/cases and the planted faults in tests/faults |
+| doc | design review, failure notes and attempts, error budget, records, plots |

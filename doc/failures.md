@@ -128,6 +128,10 @@ Figures from `signoff run signoff/cccdba.toml --only drc,lvs`.
 
 **LVS refused the schematic.** The 30 wire estimates (cparasitic) of the CCCDBA netlist count as ideal elements that no layout holds. They were dropped from that netlist, because every filter bench now simulates the extraction of the drawn core.
 
+**Crossings record running mismatch samples.** The crossings target ran the trim bench with signoff's default sample count, so the trim row's mismatch samples were drawn at every crossing corner too (eight trims a corner), which tripled its time. The target now passes `--samples 0` to the filter benches; the mismatch record is its own target.
+
+**Records blind to deck benches with a post.** The records read figures from run.log and command.log only, so a deck bench whose figures come from its post (drift, tran) failed with "the run printed no figure". post.log is now read too.
+
 ## Open misses and their attempts
 
 Each attempt has a record of its own in doc/attempts (the change, the run, the figure). Attempts 1 to 3 of each row were made on the first cut, and attempt 4 is the first of the changed design.
@@ -141,5 +145,7 @@ Each attempt has a record of its own in doc/attempts (the change, the run, the f
 | noise | 5 | middle stages of X1 (four times) and of the CCCDBA's p path (twice) scaled up, X1's bias at eight times its output pair, rppd at about 300 ohm | 13.90 nA at ss_hot, trimmed code 122, met |
 | function | 1 to 3 | first cut and its mirror reworks | 30.0%, 27.9%, 25.1% |
 | function | 4 | changed design, faster X0 and summers | 13.8% at ff_cold, met |
+| x1_headroom (aim) | 1 | X1's turn stage and outputs at gm/ID 6 to 7 | -205 mV at ss_hot |
+| x1_headroom (aim) | 2 | damping floor (62 uA in X1 at the top codes), wider turn PMOS diode and output copies | -132 mV at ss_hot, -94 mV at ss_cold |
 
-Both rows are met by the changed design.
+The noise and function rows are met by the changed design, and every row of the specification that is built is met in `signoff run signoff/dietune.toml` on the schematic with the extracted CCCDBA core. The headroom aim of +100 mV at f0 code 511 and Q code 31 is missed after two recorded attempts and stays in the pending list as x1_headroom.
