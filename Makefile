@@ -7,7 +7,7 @@ CORNER ?= tt
 # cores that each signoff sim of a record may take
 JOBS ?= 8
 
-.PHONY: all fixture gmid typical blocks crossings mismatch budget layout picture test pytest signoff pending plots clean
+.PHONY: all fixture gmid model typical blocks crossings mismatch budget sweep spread thd_record layout picture test pytest signoff pending plots curves clean
 
 all: typical
 
@@ -30,6 +30,14 @@ picture: doc/cccdba_layout.png
 
 doc/cccdba_layout.png: build/gds/cccdba.gds layout/picture.py
 	klayout -zz -rd gds=build/gds/cccdba.gds -rd png=$@ -r layout/picture.py
+
+# the Verilog-A models, compiled for design work; the model bench compiles its own copy
+MODULES := cccdba cccda cccda_input summer bias
+model: $(MODULES:%=build/model/%.osdi)
+
+build/model/%.osdi: model/%.va model/law.vams
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 gmid:
 	$(PYTHON) -m dietune.gmid --out build/gmid
@@ -70,6 +78,27 @@ budget: fixture build/gds/cccdba.gds
 	$(PYTHON) -m dietune.records budget build/budget/spec --corners $(BUDGET_CORNERS) --out doc/budget_runs.md \
 		--run "signoff sim benches/budget.toml trim noise_paths --corner $(BUDGET_CORNERS) --samples 0"
 
+# records that only the model can make; each fits the model at its corner or sample first
+RECORDS := benches/model_records.toml
+SIGNOFF_CORNERS := tt,ss_cold,ss_hot,ff_cold
+SPREAD_CORNERS := $(SIGNOFF_CORNERS),ff_hot_3v0,ss_hot_bcs,ff_cold_wcs
+sweep: fixture build/gds/cccdba.gds
+	-signoff sim -j $(JOBS) $(RECORDS) sweep --corner $(SIGNOFF_CORNERS) --samples 0 --out build/records/sweep
+	$(PYTHON) -m dietune.model_records sweep build/records/sweep/spec --corners $(SIGNOFF_CORNERS) \
+		--out doc/code_sweep.md --run "signoff sim $(RECORDS) sweep --corner $(SIGNOFF_CORNERS) --samples 0"
+
+spread: fixture build/gds/cccdba.gds
+	-signoff sim -j $(JOBS) $(RECORDS) spread trim --corner $(SPREAD_CORNERS) --samples 0 --out build/records/spread
+	-signoff sim -j $(JOBS) $(RECORDS) spread --corner tt --samples 30 --out build/records/spread_samples
+	$(PYTHON) -m dietune.model_records spread build/records/spread/spec build/records/spread_samples/spec \
+		--corners $(SPREAD_CORNERS) --out doc/spread.md \
+		--run "signoff sim $(RECORDS) spread trim --corner $(SPREAD_CORNERS) --samples 0; spread --corner tt --samples 30"
+
+thd_record: fixture build/gds/cccdba.gds
+	-signoff sim -j $(JOBS) $(RECORDS) thd_record --corner $(SIGNOFF_CORNERS) --samples 0 --out build/records/thd
+	$(PYTHON) -m dietune.model_records thd build/records/thd/spec --corners $(SIGNOFF_CORNERS) \
+		--out doc/thd_record.md --run "signoff sim $(RECORDS) thd_record --corner $(SIGNOFF_CORNERS) --samples 0"
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -89,6 +118,15 @@ test: gmid pytest signoff pending
 plots: fixture build/gds/cccdba.gds
 	-signoff sim $(CONFIG) ac --corner tt --samples 0 --out build/plots
 	$(PYTHON) -m dietune.plots
+
+# curves of the datasheet on the filter with the extracted core, outside CI; the tables
+# stay under build/curves and the plots go to doc
+CURVES_SIM := signoff sim benches/datasheet.toml -j 2
+curves: fixture build/gds/cccdba.gds
+	$(CURVES_SIM) noise_density impedance retune --corner tt --out build/curves/typical
+	$(CURVES_SIM) compliance --corner tt,ss_cold --out build/curves/compliance
+	$(CURVES_SIM) codes --corner tt,ss_cold,ss_hot,ff_cold --out build/curves/codes
+	$(PYTHON) -m dietune.curves_plot build/curves doc
 
 clean:
 	rm -rf build

@@ -163,18 +163,26 @@ def run_ac(simulator):
     return judge(cases, codes, "shape_error_pct")
 
 
-def run_thd(simulator, frequency=200e3, amplitude=10e-6, periods=2):
+THD_FREQUENCY = 200e3
+THD_AMPLITUDE = 10e-6
+
+
+def lowpass_thd(simulator, name, code, frequency=THD_FREQUENCY, amplitude=THD_AMPLITUDE, periods=2):
+    """Low-pass THD and tone amplitude of a sine input at one f0 code and the nominal Q code."""
+    # the natural response decays with Q/(pi f0), about 0.3 us, so 5 us of settling is ample;
+    # then two periods of 200 kHz are read, with 10 ns steps (2 ns gave the same THD within
+    # 0.1% of its value)
+    source = f"isrc vmid iin dc 0 sin(0 {amplitude:g} {frequency:g})"
+    stop = 4.9e-6 + periods / frequency + 0.1e-6
+    time, vectors = simulator.transient(name, code, trim.NOMINAL_Q_CODE, source, stop=max(stop, 15e-6),
+                                        step=10e-9, vectors=["lp"], start=4.9e-6)
+    return {"lp_thd_pct": measure.thd_pct(time, vectors["lp"], frequency, periods),
+            "lp_amplitude_ua": 1e6 * measure.tone_amplitude(time, vectors["lp"], frequency, periods)}
+
+
+def run_thd(simulator):
     codes = judged_codes(Readings(simulator))
-    cases = {}
-    for case, code in codes.items():
-        # the natural response decays with Q/(pi f0), about 0.3 us, so 5 us of settling is
-        # ample; then two periods of 200 kHz are read, with 10 ns steps (2 ns gave the same THD
-        # within 0.1% of its value)
-        source = f"isrc vmid iin dc 0 sin(0 {amplitude:g} {frequency:g})"
-        time, vectors = simulator.transient(f"thd_{code}", code, trim.NOMINAL_Q_CODE, source,
-                                            stop=15e-6, step=10e-9, vectors=["lp"], start=4.9e-6)
-        cases[case] = {"lp_thd_pct": measure.thd_pct(time, vectors["lp"], frequency, periods),
-                       "lp_amplitude_ua": 1e6 * measure.tone_amplitude(time, vectors["lp"], frequency, periods)}
+    cases = {case: lowpass_thd(simulator, f"thd_{code}", code) for case, code in codes.items()}
     return judge(cases, codes, "lp_thd_pct")
 
 
@@ -249,19 +257,26 @@ BENCHES = {"trim": run_trim, "range": run_range, "ac": run_ac, "thd": run_thd, "
            "step": run_step, "noise_paths": run_noise_paths}
 
 
-def main(argv=None):
+def command_main(module, benches, argv=None, default=None, errors=()):
+    """Run the command bench named in argv and print its figures as 'name = value' lines; a
+    failed run prints its reason and exits 1."""
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m dietune.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
+    name = argv[0] if len(argv) == 1 else default if not argv else None
+    if name not in benches:
+        print(f"usage: python3 -m {module} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[0]](Filter())
-    except (SimulationError, trim.TrimError, measure.MeasurementError, KeyError) as error:
-        print(f"{argv[0]}: {error}", file=sys.stderr)
+        figures = benches[name](Filter())
+    except (SimulationError, trim.TrimError, measure.MeasurementError, KeyError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     return 0
+
+
+def main(argv=None):
+    return command_main("dietune.benches", BENCHES, argv)
 
 
 if __name__ == "__main__":

@@ -196,7 +196,7 @@ def subcircuits(texts):
 
 
 def mos_paths(texts, top, prefix):
-    """ngspice paths (n.x...nsg13_hv_nmos) of every sg13_hv MOS below an instance of top."""
+    """ngspice paths (n.x...nsg13_hv_nmos) of every working sg13_hv MOS below an instance of top."""
     bodies = subcircuits(texts)
     paths = []
 
@@ -206,7 +206,10 @@ def mos_paths(texts, top, prefix):
             model = positional[-1]
             instance = f"{path}.{fields[0].lower()}"
             if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
-                paths.append(f"n.{instance}.n{model}")
+                # a dummy finger, drain, gate and source on one net, carries no current and
+                # would read as -Vdsat
+                if len(set(positional[1:4])) > 1:
+                    paths.append(f"n.{instance}.n{model}")
             elif model in bodies:
                 walk(model, instance)
 

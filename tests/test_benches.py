@@ -64,6 +64,13 @@ def test_mos_paths_follow_the_hierarchy():
                      "n.xdut.xl2.xm1.nsg13_hv_nmos", "n.xdut.xl2.xm2.nsg13_hv_pmos"]
 
 
+def test_dummy_fingers_are_left_out_of_the_paths():
+    netlist = NETLIST.replace("xc a vss cparasitic c=1f", "xd vss vss vss vss sg13_hv_nmos w=1u l=2u")
+    paths = sim.mos_paths([netlist], "top", "xdut")
+    assert not any(".xd." in path for path in paths)
+    assert len(paths) == 4
+
+
 def test_mos_paths_of_a_missing_top_fail():
     with pytest.raises(sim.SimulationError):
         sim.mos_paths([NETLIST], "nothing", "xdut")
