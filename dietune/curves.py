@@ -218,10 +218,16 @@ def steady_fit(time, values, frequency, window):
 
 
 def settling(time, values, frequency, step_time, end, tolerance=0.01, periods=4):
-    """Time after step_time until the output stays within tolerance of its new steady tone."""
-    amplitude, fit = steady_fit(time, values, frequency, (end - periods / frequency, end))
+    """Time after step_time until the output stays within tolerance of its new steady state.
+
+    The steady state is the last period before end, repeated, so that the harmonics of a
+    steady output do not count as a departure; the tolerance is a fraction of the fitted tone."""
+    amplitude, _ = steady_fit(time, values, frequency, (end - periods / frequency, end))
+    period = 1 / frequency
+    start = end - period
+    steady = np.interp(start + np.mod(time - start, period), time, values)
     after = (time >= step_time) & (time <= end)
-    outside = np.abs(values - fit) > tolerance * amplitude
+    outside = np.abs(values - steady) > tolerance * amplitude
     late = time[after & outside]
     return amplitude, (float(late.max()) - step_time if late.size else 0.0)
 

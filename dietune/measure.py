@@ -16,7 +16,9 @@ def read_wrdata(path, columns):
 
     Each vector takes a scale column and one value column, or two (real, imaginary)
     where complex is set. A record of fewer than two rows is refused unless rows names a
-    smaller count (a single-frequency ac run). Returns the scale and a dict of the named vectors.
+    smaller count (a single-frequency ac run). drop_repeats keeps the first of rows printed at
+    the same time, for transients whose steps fall below the printed precision. Returns the
+    scale and a dict of the named vectors.
     """
     try:
         raw = np.loadtxt(path, ndmin=2)
@@ -32,6 +34,9 @@ def read_wrdata(path, columns):
     for i in range(1, len(names)):
         if not np.array_equal(raw[:, width * i], scale):
             raise MeasurementError(f"{path}: vectors on different scales")
+    if columns.get("drop_repeats"):
+        keep = np.concatenate([[True], np.diff(scale) > 0])
+        raw, scale = raw[keep], scale[keep]
     if np.any(np.diff(scale) <= 0):
         raise MeasurementError(f"{path}: scale does not rise")
     vectors = {}

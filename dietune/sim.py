@@ -125,7 +125,8 @@ class Filter:
         ])
         self.run(name, self.deck(f"dietune transient, f0 code {f0code}, Q code {qcode}", f0code, qcode, body))
         try:
-            return read_wrdata(self.folder / f"{name}.txt", {"names": list(vectors)})
+            # a stiff node can take steps below the ten printed digits, which print as repeats
+            return read_wrdata(self.folder / f"{name}.txt", {"names": list(vectors), "drop_repeats": True})
         except MeasurementError as error:
             raise SimulationError(str(error)) from error
 

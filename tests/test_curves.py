@@ -41,3 +41,10 @@ def test_a_steady_tone_has_settled():
     time = np.arange(0, 20e-6, 5e-9)
     _, settle = curves.settling(time, 3 * np.sin(2 * math.pi * 1e6 * time) + 0.2, 1e6, 5e-6, time[-1])
     assert settle == 0
+
+
+def test_the_harmonics_of_a_steady_output_are_not_a_departure():
+    time = np.arange(0, 20e-6, 5e-9)
+    phase = 2 * math.pi * 1e6 * time
+    _, settle = curves.settling(time, np.sin(phase) + 0.03 * np.sin(3 * phase), 1e6, 5e-6, time[-1])
+    assert settle == 0

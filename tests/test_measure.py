@@ -138,3 +138,13 @@ def test_crossing_far_outside_the_pass_band_is_ignored():
     freq, h = sweep(1.0e6)
     lagged = h["bp"] * np.exp(-1j * 2.2 * (freq / 1e6) ** 0.5 * (freq > 2.5e6))
     assert measure.zero_phase_frequency(freq, lagged) == pytest.approx(1.0e6, rel=2e-3)
+
+
+def test_repeated_times_are_dropped_only_when_asked(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("0 1\n1e-9 2\n1e-9 2.5\n2e-9 3\n")
+    with pytest.raises(measure.MeasurementError, match="scale does not rise"):
+        measure.read_wrdata(path, {"names": ["x"]})
+    time, vectors = measure.read_wrdata(path, {"names": ["x"], "drop_repeats": True})
+    assert list(time) == [0, 1e-9, 2e-9]
+    assert list(vectors["x"]) == [1, 2, 3]
