@@ -249,7 +249,7 @@ The merged change moved X1's p terminal onto z1, so the current that X1 draws is
 Third attempt on X1: damping floor and balanced damping terminal
 ----------------------------------------------------------------
 
-Findings 1 and 4 of the review above were answered by one change of X1 and the Q DAC. The Q DAC keeps three units on at every code, so I_Q = I_f0 (qcode + 3)/32 and the damping no longer falls toward nothing at Q code 0. X1's output PMOS was widened so that its N and P halves bend alike, its loop was made smaller and denser so that its resistance follows the CCCDBA's over the f0 codes, and the nominal Q code became 12. The change was not reviewed again by an independent reviewer; the cases below were worked by running the benches on it. The state column names the run; "sign-off run" is ``signoff run signoff/dietune.toml`` at the four corners on the schematic with the extracted CCCDBA core, as ``make test`` runs it.
+Findings 1 and 4 of the review above were answered by one change of X1 and the Q DAC. The Q DAC keeps three units on at every code, so I_Q = I_f0 (qcode + 3)/32 and the damping no longer falls toward nothing at Q code 0. X1's output PMOS was widened so that its N and P halves bend alike, its loop was made smaller and denser so that its resistance follows the CCCDBA's over the f0 codes, and the nominal Q code became 12. The change was not reviewed again by an independent reviewer; the cases below were worked by running the benches on it. A later change of X1 alone, a loop bias that gives way at the top codes, answered case 4, and the states give the figures of the design with both changes. The state column names the run; "sign-off run" is ``signoff run signoff/dietune.toml`` at the four corners on the schematic with the extracted CCCDBA core, as ``make test`` runs it.
 
 .. list-table::
    :header-rows: 1
@@ -264,32 +264,32 @@ Findings 1 and 4 of the review above were answered by one change of X1 and the Q
      - Highest Q that the codes allow (f0 code 0, Q code 0) with the damping floor
      - high
      - Q 7.5 to 8.5 against 22.9 to 178.6 before; the step bench judges its ringing in a window scaled by Q/f0
-     - closed: ringing below 2e-4% at every corner (step bench, sign-off run)
+     - closed: highest Q 7.5 to 8.4, ringing below 2e-4% at every corner (step bench, sign-off run)
    * - 2
      - Low-pass THD with the balanced terminal, at the nominal and the trimmed code
      - medium
      - HD2 of X1 fell from 0.60 to 0.10% at ss_hot; the HD3 of about 0.5% comes from z2, where X2's buffer and X3's p terminal carry the integrator current in series, and stays
-     - 0.30 to 0.54% (thd bench, sign-off run); the 0.3% stretch goal stays unmet in the pending list
+     - 0.38 to 0.64% (thd bench, sign-off run, after the compressed X1 bias of case 4); the 0.3% stretch goal stays unmet in the pending list
    * - 3
      - Q at f0 code 511 with the denser loop (Q law across the f0 codes)
      - medium
      - a wide, sparse loop gave 0.75; the smaller loop keeps R(5.8 I)/R(I) within 4% of the CCCDBA's
-     - 0.84 to 0.90 at code 511, 1.04 to 1.09 at the range_low code (range bench, sign-off run)
+     - 0.95 to 1.01 at code 511, 1.04 to 1.07 at the range_low code (range bench, sign-off run, with the compressed X1 bias of case 4)
    * - 4
      - X1's headroom at f0 code 511 and Q code 31 with 62 uA in the loop
      - medium
-     - the turn PMOS diode and the output copies widened; the feed and turn cascode stay short of the aim
-     - open: -94 mV at ss_cold and -132 mV at ss_hot (range bench, sign-off run), x1_headroom in the pending list
+     - the turn PMOS diode and the output copies widened, which left -94 and -132 mV; then X1's loop bias compressed by an rppd under each reference copy, so that the loop carries 30 of the 62 uA at that code
+     - X1 +109 mV; the filter +101.6 mV at ss_cold and +96.1 mV at ss_hot, in X2's buffer feed (range bench, sign-off run), x1_headroom in the pending list
    * - 5
      - Band-pass noise at the trimmed code with Q centred at 1.00
      - medium
      - X1's first copies and turn stage at 6 times the loop current and its feed, sink, diodes and reference at 12 times
-     - 13.80 nA at ss_hot, code 122; 11.3 to 13.8 nA at every corner and judged code (noise bench, sign-off run)
+     - 13.39 nA at ss_hot, code 122; 11.2 to 13.4 nA at every corner and judged code (noise bench, sign-off run)
    * - 6
      - Lag of the wider output PMOS inside the two-integrator loop, and the shape error
      - medium
      - the output PMOS at l = 1 um and half the width: 46 to 58 mrad at 1 MHz in X1's block bench
-     - shape error 8.6 to 13.0% (ac bench, sign-off run)
+     - shape error 8.5 to 12.9% (ac bench, sign-off run)
    * - 7
      - A 5 uA step at f0 code 0 and Q code 0, 45 times the f0 current
      - low

@@ -132,6 +132,52 @@ Figures from `signoff run signoff/cccdba.toml --only drc,lvs`.
 
 **Records blind to deck benches with a post.** The records read figures from run.log and command.log only, so a deck bench whose figures come from its post (drift, tran) failed with "the run printed no figure". post.log is now read too.
 
+## Headroom at the top codes
+
+**The range bench read the dummies of the extracted core.** `headroom_mv` took the smallest VDS - Vdsat over every MOS of the filter, and since the CCCDBA was drawn, the 40 dummy fingers of each extracted instance (drain, gate and source on one net) were among them, each reading -Vdsat. With X1 at +109 mV the figure still read -92.1 mV (ss_cold) and -115.7 mV (ss_hot) from x2.x101. Before the third attempt the dummies sat just above X1's own figure, so the earlier records read X1 (range bench, ss_cold and ss_hot, schematic with the extracted core). Fix: the device list leaves out devices whose drain, gate and source share one net.
+
+**X1's turn cascode out of room with the compressed bias.** Its gate stays on the uncompressed ib, so the wide cascode took the VDS that the lower loop current freed; narrowed to 12u/1u, with the output cascodes at 2u/1u so that the turn diode and its copies share one VDS. Narrowing the turn cascode alone raised X1's gain by 4% at 27 uA. A narrower turn PMOS saved 0.4 mrad but drove its cascode to -103 mV, and a higher loop current took the loop NMOS to 41 to 77 mV; both were dropped. The lower loop current first cost 7 mrad of lag and 14.06% of shape error at ff_cold, which the bottom mirror at l = 1.5 um took back (at l = 1 um it lost 5% of gain). Low-pass THD at ss_hot, code 87 rose from 0.54 to 0.64%; its cause is not isolated (cccda_block and filter benches, schematic with the extracted core).
+
+## Attempts at the THD stretch goal
+
+Figures are from the schematic of every cell unless the extracted core is named; the attempts are recorded one by one in the attempt records. "Quick look" means the thd deck run by hand at one code outside signoff, with C1 and C2 reset to the unchanged design's f0 and Q.
+
+**Second harmonic of 1.9% with X2's buffer alone at twice the current.** HD3 at ss_hot, code 87 fell from 0.52 to 0.39% but HD2 rose from 0.10 to 1.86% (thd bench, ss_hot, schematic; quick look for the split). The low-pass current leaves w1 through the buffer's NMOS half and enters X3's p terminal through its PMOS half, so the two loops' second-order errors cancel only while the loops are alike. The third attempt moved both together.
+
+**Tuning range lost with a series rppd in the z2 path.** 4 kohm between X2's w1 and X3's p gave 0.37% but f0 at code 511 of 1679 kHz and Q there of 0.705 at ss_hot (thd and range benches, extracted core), because the resistor does not fall with the f0 current. Dropped. Buffer degeneration of 2 kohm a device moved HD3 only from 0.52 to 0.49% and raised HD2 to 0.48% (quick look). Dropped.
+
+**Band-pass noise of 15.04 nA in the first sizing of the third attempt.** z copies at three quarters of the turn stage passed the middle of the chain with 2.25 times its noise power, and X2's idle p path put it on z2 (noise bench at ss_hot, code 120, and the noise_paths bench of the budget set, schematic). Copies at a third of a turn stage at three times the loop current gave 14.52 nA. The supply rose by 164 uA at tt, because X2's idle p path and X3's idle w1 pair carry the extra current too; the attempt was not adopted for that.
+
+## Datasheet curves
+
+**Band-pass peak gain outside +-1 dB at the top codes.** The peak gain falls with the f0 code at every corner, from +0.60 to +0.95 dB at code 0 to -0.85 to -1.45 dB at code 511, and crosses -1 dB from about code 330 (ss_cold), 375 (ss_hot) and 470 (tt), while Q falls from 1.16 to 0.84 to 0.90 (codes bench of `make curves`, extracted core; the model's code sweep agrees). The cause was not traced by a run. The likely one is the balance of the series rppd's lead, which grows in proportion to f0, against the mirrors' lag, which shrinks as their bias rises, so that the lead wins toward code 511 and the lag toward code 0. After X1's third headroom attempt the same bench reads -0.90 to -1.60 dB at code 511, crossing -1 dB from about code 310 (ss_cold). The bp_gain row judges the trimmed code only, where it holds. Not fixed; the datasheet gives the curve.
+
+**f0 read against the source current moves with the source capacitance.** A 10 pF source beside the 100 kohm reads f0 3.8% low at the code trimmed with 1 pF, because X0's input resistance of 1.49 kohm and the source capacitance form a divider that lags 0.09 rad at 1 MHz. Against the current that reaches the pin, f0 stays at 1002.3 kHz (impedance bench of `make curves`, tt). Not fixed; the trim must be run with the application's own source, which the datasheet states.
+
+**Retune settling read as the whole window.** After X1's loop bias was compressed, the retune bench read 19.9 to 20 us of settling, the whole time between the code steps, where it had read 1.1 us. The output had settled within 2 to 4 us, but the bench compared it with a fitted sine, and the harmonics of the steady output (1.8% of the band-pass tone, 1.1% of the low-pass, 1 MHz at 5 uA) lay above the 1% tolerance everywhere (retune bench of `make curves`, tt). Fix: the steady state is the last period before the next step, repeated, so the harmonics of a steady output no longer count; the same record then reads 0.87 to 1.0 us.
+
+## Model
+
+The block figures below come from block checks run while the model was fitted: the fit's own decks run once on the transistor cell and once on the module in its place, at tt and ss_hot, on the netlist with the extracted CCCDBA core. Those checks are not a target of the project; the model bench's comparison of the whole filter is.
+
+**The plain law misses the terminal resistance.** One EKV pair a terminal (a specific current and a slope for each half) left the CCCDBA's R off by -2.7 to +2.0% over 0.11 to 58 uA at tt, with errors that change sign three times, and a fitted series resistance came out negative. X1's R missed by -3.3 to +3.5% from 0.01 to 62 uA. The loop's rest current and the halves' effective slopes drift with the inversion level, and X1's loop runs at 1.04 to 0.95 of its ib. Fix: a gain from the bias pin to the rest current with a log drift, a drift of the slopes with the log of the bias, and separate halves, with log R weighted above the sweeps. R then holds within 0.36% (tt) and 0.55% (ss_hot) in the CCCDBA, and within 0.47% and 0.64% from 1 to 27 uA in X1. The worst large-signal sweep error of the CCCDBA rose from 1.3 to 4.4% of 20 uA in exchange.
+
+**One copy gain per bias missed X1's gain by 2.3%.** X1's copy gain runs from 1.032 at 0.01 uA to 0.986 at 62 uA, and differs between its N and P halves (about 1.01 and 0.985), so it follows each half's current. Fix: a gain with a log drift for each half, within 0.26% (tt) and 0.55% (ss_hot) from 1 to 27 uA.
+
+**Terminal fits that ran to their bounds or swapped the halves.** X1's first fit compared an absolute terminal voltage with a law relative to vmid and ran its offset 1.65 V off; the deck now records v(p, vmid). Only the asymmetry of the sweeps tells the N and P halves apart, so the fit has two minima; three starts are made and the best end kept. At ss_hot the biases above 31 uA, where X1 runs out of headroom (R stays near 2160 ohm), pulled the fit to its bounds; they now weigh 0.1, and the module stays 5 to 23% off from 40 to 62 uA at ss_hot. The filter uses X1 at 27 uA or less at the nominal Q code.
+
+**Lags below 1 uA.** The copies of the CCCDBA at 0.11 uA and of X1 below 0.6 uA show a second pole at 1 MHz (0.27 to 2.5 rad of lag), which a first-order lag does not carry; the phase there is 27 to 330 mrad off. f0 at those currents is 25 kHz or less, where the lag fits within 3%. A power law of X1's lag in the bias missed by 10 to 22 mrad from 0.6 to 1 uA; the time constant now follows a conductance of the law's shape.
+
+**The buffer gain read away from rest.** The CCCDBA's z-to-w1 gain was first taken with w1 held at vmid, about 2 mV from the buffer's rest, where its conductance differs, and the transfer missed by 1.05% at 27 uA. It is now divided by the law's conductance at the held point (0.44% at tt, 0.93% at ss_hot).
+
+**`root` is reserved in OpenVAF.** A variable named root stopped the compile ("$root is only allowed as a prefix"). Renamed.
+
+**Model f0 2% high with the bias law.** With the CCCDBA and the bias distributor modelled, and the rest on transistors, the model's f0 read 2.0 to 2.4% above the transistors' at tt. The bias law alone gave +2.08%. Cause: the bench's 10 Mohm from vdd into iref leaks (vdd - V(iref))/10 Mohm, about 0.2 uA into the transistor cell's diode at about 1.4 V; the bias fit took the source's 10 uA as the reference and so folded the leak into the gains, while the model's iref pin sat near 0.1 V and drew 0.32 uA more. Fix: the model holds iref at the level that the fit reads on the cell, and the fit divides by the reference that reaches the cell. The bias law alone then reads +0.07%, and the whole model 0.19% at tt (model bench).
+
+**The f0 law of the bias distributor, not its bits.** Weights read one bit at a time added up to codes 40 to 511 within 0.7% only, because the gain of the DAC's output mirror falls from 1.039 at code 0 to 1.012 at code 511. The law is now a gain that is quadratic in ln(code + 1), within 0.12% over 13 codes.
+
+**Model transients stalled at their first step.** The THD record's transients of the model filter at 50 kHz failed with "timestep too small" at t = 0 (ff_cold, 1 uA) or crawled through bursts of picosecond steps near each peak of the input (tt and ss_hot, 90,000 points for 40 us), while 10 uA at 200 kHz ran. With the transistor summers in place of the model's, the same deck ran. Cause: the fit read no input capacitance for the summer (the loop's inductive phase at 1 MHz), so its input node was purely algebraic behind a steep exponential law. Fix: the input capacitance of the CCCDA, input copier and summer models has a floor of 50 fF, which gives 75 ps against 1.5 kohm; the failing deck then ran in 1,011 points. After X1's third headroom attempt the 1 uA, 50 kHz records at tt, ss_cold and ss_hot still took bursts of steps below the ten digits that ngspice prints, which read as repeated times, and the record stopped on them. The transient reader now keeps the first of rows printed at the same time.
+
 ## Open misses and their attempts
 
 Each attempt has a record of its own in doc/attempts (the change, the run, the figure). Attempts 1 to 3 of each row were made on the first cut, and attempt 4 is the first of the changed design.
@@ -145,7 +191,11 @@ Each attempt has a record of its own in doc/attempts (the change, the run, the f
 | noise | 5 | middle stages of X1 (four times) and of the CCCDBA's p path (twice) scaled up, X1's bias at eight times its output pair, rppd at about 300 ohm | 13.90 nA at ss_hot, trimmed code 122, met |
 | function | 1 to 3 | first cut and its mirror reworks | 30.0%, 27.9%, 25.1% |
 | function | 4 | changed design, faster X0 and summers | 13.8% at ff_cold, met |
+| thd_stretch (stretch) | 1 | a 4 kohm rppd between X2's buffer and X3's p terminal, C2 at 14.2 pF | 0.366% at ss_hot; range_high and range_q_high missed |
+| thd_stretch (stretch) | 2 | X2's buffer output pair at twice the current, C2 at 29.4 pF | 1.91% at ss_hot (HD2 rose to 1.86%) |
+| thd_stretch (stretch) | 3 | X3's p terminal and X2's buffer both at 1.5 times the f0 current, C2 at 33.0 pF | 0.281% at ff_cold on the schematic, met; not adopted |
 | x1_headroom (aim) | 1 | X1's turn stage and outputs at gm/ID 6 to 7 | -205 mV at ss_hot |
 | x1_headroom (aim) | 2 | damping floor (62 uA in X1 at the top codes), wider turn PMOS diode and output copies | -132 mV at ss_hot, -94 mV at ss_cold |
+| x1_headroom (aim) | 3 | X1's loop bias compressed by rppd under its reference copies (30 of 62 uA at the top code), loop NMOS doubled | X1 +109 mV at ss_hot; filter +96 mV at ss_hot in X2's buffer feed; adopted |
 
-The noise and function rows are met by the changed design, and every row of the specification that is built is met in `signoff run signoff/dietune.toml` on the schematic with the extracted CCCDBA core. The headroom aim of +100 mV at f0 code 511 and Q code 31 is missed after two recorded attempts and stays in the pending list as x1_headroom.
+The noise and function rows are met by the changed design, and every row of the specification that is built is met in `signoff run signoff/dietune.toml` on the schematic with the extracted CCCDBA core. The headroom aim of +100 mV at f0 code 511 and Q code 31 is met by X1 after its third attempt (+109 mV), and the filter misses it by 4 mV at ss_hot in X2's buffer feed (+96.1 mV), which stays in the pending list as x1_headroom. The third attempt at the THD stretch goal, made on the design before X1's third attempt, meets it on the schematic (0.18 to 0.28% at the four corners), but it was not adopted: it adds 164 uA of supply at tt, past the 1.2 mA aim of the changed design, takes the noise margin at ss_hot from 1.2 to 0.5 nA, and its layout was neither checked nor extracted. thd_stretch therefore stays a printed stretch miss, 0.38 to 0.64% in the adopted design.
