@@ -34,33 +34,39 @@ Every figure below is from `signoff run signoff/dietune.toml` as `make test` run
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| f0 after trim, distance from 1.0 MHz | 3% | 0.22% | tt | met |
-| Q at the trimmed code | 0.9 to 1.1 | 0.989 to 1.054 | ff_cold | met |
-| band-pass peak gain | +-1 dB | -0.24 to +0.36 dB | ff_cold | met |
-| band-pass peak gain, 8 mismatch samples | +-1 dB | -0.15 to +0.19 dB | tt | met |
-| f0 at the range_low code | 600 kHz or less | 599.8 kHz | ff_cold | met |
-| f0 at code 511 | 1800 kHz or more | 2186 kHz | ss_hot | met |
-| Q at the range_low code, at code 511 | 0.8 to 1.25 | 1.04 to 1.09, 0.84 to 0.90 | ss_cold | met |
-| f0 step nearest 600 kHz | 3% | 2.24% | ff_cold | met |
+| f0 after trim, distance from 1.0 MHz | 3% | 0.18% | ff_cold | met |
+| Q at the trimmed code | 0.9 to 1.1 | 1.021 to 1.044 | ff_cold | met |
+| band-pass peak gain | +-1 dB | -0.23 to +0.38 dB | ff_cold | met |
+| band-pass peak gain, 8 mismatch samples | +-1 dB | -0.16 to +0.23 dB | tt | met |
+| f0 at the range_low code | 600 kHz or less | 596.3 kHz | ss_hot | met |
+| f0 at code 511 | 1800 kHz or more | 2195 kHz | ss_hot | met |
+| Q at the range_low code, at code 511 | 0.8 to 1.25 | 1.04 to 1.07, 0.95 to 1.01 | ss_hot | met |
+| f0 step nearest 600 kHz | 3% | 2.31% | ff_cold | met |
 | f0 DAC falls over 512 codes, and over 10 mismatch samples | 0 | 0 | every corner | met |
-| low-pass THD, 10 uA peak at 200 kHz | 1% | 0.54% | ss_hot, code 87 | met |
-| band-pass noise, 1 kHz to 10 MHz | 15 nA rms | 13.80 nA | ss_hot, code 122 | met |
-| supply current, tt, 3.3 V | 1.5 mA | 1106 uA | tt | met |
-| whole filter from power-up, 1 MHz tone error | 1 dB | 0.27 dB | tt | met |
-| power-up against the small-signal response | 1 dB | 0.12 dB | tt | met |
-| shape error of the five outputs, f0/4 to 4 f0 | 15% | 13.0% | ff_cold, code 66 | met |
+| low-pass THD, 10 uA peak at 200 kHz | 1% | 0.64% | ss_hot, code 87 | met |
+| band-pass noise, 1 kHz to 10 MHz | 15 nA rms | 13.39 nA | ss_hot, code 122 | met |
+| supply current, tt, 3.3 V | 1.5 mA | 1071 uA | tt | met |
+| whole filter from power-up, 1 MHz tone error | 1 dB | 0.31 dB | tt | met |
+| power-up against the small-signal response | 1 dB | 0.16 dB | tt | met |
+| shape error of the five outputs, f0/4 to 4 f0 | 15% | 12.9% | ff_cold, code 66 | met |
 | band-pass ringing after a step, code 511 and the highest Q | 1% | below 2e-4 % | every corner | met |
-| model f0 against the transistors | 2% | not built | | pending |
-| stretch: low-pass THD | 0.3% | 0.54% | ss_hot | missed |
+| model f0 against the transistors, range_low, trimmed and top codes | 2% | 0.78% | ss_hot | met |
+| stretch: low-pass THD | 0.3% | 0.64% | ss_hot | missed |
 | stretch: f0 drift, 0 to 70 C | 10% | 12.8% | ff_cold | missed |
 
-The untrimmed f0 at the nominal codes runs from 810 kHz (ss_hot) to 1187 kHz (ff_cold), and the trim picks codes 66 (ff_cold) to 122 (ss_hot) and lands within 0.22% of 1.0 MHz (same run). The highest Q that the codes allow (f0 code 0, Q code 0) is 7.5 to 8.5. At f0 code 511 and Q code 31 the smallest VDS - Vdsat is -92 to -132 mV, in X1's feed and turn cascode, against an aim of +100 mV (listed as x1_headroom). Every row that is not met, and every part of the specification not yet built, stands in `signoff/pending` with its reason.
+The untrimmed f0 at the nominal codes runs from 811 kHz (ss_hot) to 1188 kHz (ff_cold), and the trim picks codes 66 (ff_cold) to 122 (ss_hot) and lands within 0.18% of 1.0 MHz (same run). The highest Q that the codes allow (f0 code 0, Q code 0) is 7.5 to 8.4. At f0 code 511 and Q code 31 the smallest VDS - Vdsat is +96 mV (ss_hot, in X2's buffer feed) to +161 mV (tt), against an aim of +100 mV (listed as x1_headroom); X1's own smallest margin there is +109 mV. Every row that is not met, and every part of the specification not yet built, stands in `signoff/pending` with its reason.
 
-Two planted faults are patches applied by `signoff run` to a copy of the project, each saying in its first lines that it is a deliberate test bug: `tests/faults/dac_bit7_copy.patch` (a wrong copy in the f0 DAC, caught by the dac_monotonic row) and `tests/faults/well_tap_span.patch` (n-well taps in long PMOS groups spaced too far apart for the latch-up distance, caught by DRC). Both are caught in the sign-off runs above.
+Three planted faults are patches applied by `signoff run` to a copy of the project, each saying in its first lines that it is a deliberate test bug: `tests/faults/dac_bit7_copy.patch` (a wrong copy in the f0 DAC, caught by the dac_monotonic row), `tests/faults/bias_if0b_fingers.patch` (the f0 output mirror that feeds X3 drawn with 12 fingers of 16, which the bias cell's block bench does not read, so the fitted model's f0 parts from the transistors' and the model_f0 row fails) and `tests/faults/well_tap_span.patch` (n-well taps in long PMOS groups spaced too far apart for the latch-up distance, caught by DRC).
 
-At the crossings of the ranges every trim and range figure holds its row's limit, and X1's headroom at Q code 31 reads -116 mV at ff_hot_3v0. Over 30 fixed-seed mismatch samples the untrimmed f0 spreads by 1.1% (one sigma) at tt, the trimmed band-pass peak gain stays 5.0 sigma from +1 dB at ff_cold, and the untrimmed output offset currents are 0.5 to 2.4 uA (one sigma), largest on the band-stop and all-pass outputs.
+At the crossings of the ranges every trim and range figure holds its row's limit, and the smallest VDS - Vdsat at f0 code 511 and Q code 31 reads +87 mV at ff_hot_3v0 and +95 mV at ss_hot_bcs. Over 30 fixed-seed mismatch samples the untrimmed f0 spreads by 1.06% (one sigma) at tt, the trimmed band-pass peak gain stays 4.2 sigma from +1 dB at ff_cold, and the untrimmed output offset currents are 0.56 to 2.2 uA (one sigma), largest on the band-stop and all-pass outputs.
 
 Records outside CI, each with the run that made it: `doc/crossings.md` (each block's bench and the trim and range benches at the crossings of the ranges), `doc/mismatch.md` (30 fixed-seed samples at tt and ff_cold), `doc/budget.md` (the error budget, with the runs in `doc/budget_runs.md`), `doc/design_review.rst` (the reviews and their findings) and `doc/failures.md` (each failure met, with its cause and fix, and the attempts at each missed row in doc/attempts). The response at the typical corner is drawn in `doc/response_tt.png` (`make plots`, schematic with the extracted core).
+
+## Model
+
+A behavioural model in Verilog-A (`model/`, compiled by OpenVAF) stands in for each block: the CCCDBA, the CCCDA (X1), the input copier (X0), the summing mirror and the bias distributor, one module a block, each with the ports of its transistor cell. Each class-AB translinear terminal is written as its N and P halves, each an EKV current law from weak to strong inversion with its gate held by its diode (`model/law.vams`, and `dietune/law.py` for the fit), so the model distorts as the loops do. Its copies carry their gains for each half, their output conductance and their lag at 1 MHz, and the bias distributor is its law, I_f0 = gain (f0code + 1) IREF/88 with a gain that drifts with ln(code + 1), and I_Q = I_f0 (qcode + 3)/32 with each Q bit's weight. The capacitors stay the kit's cap_cmim with the series rppd.
+
+The `model` bench fits every parameter at its own corner from DC sweeps to +-20 uA and ac runs of each block on the same netlist (the extracted CCCDBA core included), builds the model filter from the fitted modules under the cells' names, and compares its f0 with the transistor filter's at the range_low code, the trimmed code and code 511. It also prints both netlists' low-pass THD at the thd bench's point. `make model` compiles the modules to build/model for design work. The records that only the model can make are `make sweep` (f0 and Q at every code, `doc/code_sweep.md`, `doc/f0_code.png`, `doc/q_code.png`), `make spread` (the untrimmed f0 over corners and mismatch, `doc/spread.md`) and `make thd_record` (low-pass THD against amplitude and frequency, `doc/thd_record.md`).
 
 ## CCCDBA layout
 
@@ -88,7 +94,7 @@ make test     # pytest, then signoff run on each configuration in signoff/, then
 
 `make blocks` runs the block benches (CCCDBA, CCCDA, input copier, summing mirror, bias distributor) at every corner, and `make gmid` writes the gm/ID tables of the sg13_hv devices under build/gmid. `make crossings`, `make mismatch` and `make budget` write the records of the same names in doc/; they run outside CI, for 15 to 30 minutes each on 8 cores. `.ci/run` installs what the run needs and calls `make test`.
 
-The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice 45, OpenVAF and the IHP SG13G2 kit under `PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Layout of the project
 
@@ -96,7 +102,8 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 |---|---|
 | cells | one hand-written SPICE subcircuit a block (cccdba, cccda, cccda_input, summer, bias) and the top level dietune.spice |
 | benches | the sign-off decks, the shared fixture (written by make_fixture.py), the block benches under blocks/, the CCCDBA's own bench and the corner sets of the crossings and the budget |
-| dietune | Python: gm/ID tables, measurements, the trim procedure, the command benches and their posts, the records |
+| dietune | Python: gm/ID tables, measurements, the trim procedure, the command benches and their posts, the model's law, fits and bench, the records |
+| model | the Verilog-A modules of the blocks and the law that they share |
 | layout | the gdstk script of the CCCDBA core, its picture script and the project's own rule check |
 | signoff | the configurations, the copies of the locked limits and the pending list |
 | tests | pytest, with the project's own cases in tests/cases and the planted faults in tests/faults |
