@@ -30,6 +30,8 @@ dietune has no logic: the codes are static pins and the trim is a procedure that
 
 ## Results
 
+The datasheet of the IP, with every figure's run and source, is `doc/datasheet.md`.
+
 Every figure below is from `signoff run signoff/dietune.toml` as `make test` runs it, on the transistor netlists with the extracted CCCDBA core (C only) in both CCCDBA instances and the other cells from their schematics, at the four corners of the specification (tt; ss at 3.0 V, 0 and 70 C with the slow passives; ff at 3.6 V, 0 C with the fast passives), with fixed-seed mismatch where a row asks for it. The rows noise, thd and function are the worse of the nominal codes and the code that the trim picks at that corner.
 
 | row | limit | worst | where | state |
