@@ -19,9 +19,7 @@ RETUNE_CODE = 120
 
 
 def trimmed_code(simulator):
-    code, f0, _ = trim.trim(Readings(simulator).f0)
-    print(f"trim: code {code}, f0 {f0 / 1e3:.2f} kHz")
-    return code
+    return benches.judged_codes(Readings(simulator))["trimmed"]
 
 
 def write_table(simulator, name, columns, rows):

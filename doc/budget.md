@@ -35,7 +35,7 @@ The trim must reach 1.0 MHz from 0.81 to 1.19 times it. The law f0 ~ (code + 1)^
 | ss_hot | 122 | 0.50% | 0.25% | 0.04% | sign-off run |
 | ff_cold | 66 | 0.97% | 0.49% | 0.18% | sign-off run |
 
-The step is finest where the spread is slowest (ss_hot needs the highest code) and coarsest at ff_cold, where the trim lands on the lowest code. Half a step, at most 0.49%, is the quantisation term. The reading of f0 at the band-pass zero-phase crossing is a few hundredths of a per cent, and the error after trim is at most 0.18% at the corners and 0.32% over the single-factor runs against the 3% limit. What remains of the 3% covers what the trim cannot see: f0's drift with temperature after the trim (about 0.18% per kelvin, so what is left of the 3% allows about 15 K of change after a trim at the operating temperature), ageing and the supply moving after the trim (1% from 3.0 to 3.6 V).
+The step is finest where the spread is slowest (ss_hot needs the highest code) and coarsest at ff_cold, where the trim lands on the lowest code. Half a step, at most 0.49%, is the quantisation term. The error after trim is at most 0.18% at the corners and 0.32% over the single-factor runs against the 3% limit. What remains of the 3% covers what the trim cannot see: f0's drift with temperature after the trim (12.3 to 12.8% from 0 to 70 C in the drift bench of the sign-off run, about 0.18% per kelvin, so what is left of the 3% allows about 15 K of change after a trim at the operating temperature), ageing and the supply moving after the trim (1% from 3.0 to 3.6 V).
 
 ## Band-pass noise
 
@@ -57,7 +57,7 @@ All figures are nA rms (budget run, noise_paths bench), and each total matches t
 
 At a fixed f0 the loop gm must follow C, and each device's noise current density goes as its gm (thermal) at a fixed gm/ID, while the noise bandwidth is fixed by f0. The band-pass noise power therefore rises with C and with the bias together, about in proportion. At the trimmed code the budget run gives 12.46 nA with C + 10% (tt_wcs, code 101) and 11.72 nA with C - 10% (tt_bcs, code 76), which is a noise power going as C^0.61. At a fixed code, where the bias stays and f0 moves instead, the noise goes the other way (11.62 nA at tt_wcs, 12.52 nA at tt_bcs), because the band-pass's noise bandwidth follows f0.
 
-The same scaling sets the trade against distortion. With IREF and both capacitors halved, and nothing resized, the first cut's noise fell from 18.6 to 13.7 nA at tt while its low-pass THD rose from 0.45 to 0.95% and its shape error from 21 to 43%. The changed design keeps 22 pF and 10 uA at the nominal code and takes its noise down through the devices instead: the middle stages of each mirror chain run at several times the loop current at the same density, which passes their noise scaled by 1/K,. The worst figure, 13.39 nA at ss_hot and the trimmed code, leaves 1.6 nA of the 15 nA.
+The same scaling sets the trade against distortion: a smaller current and capacitance lower the noise, but the 10 uA signal of the THD row then drives the loops harder, and the mirrors slow down. The changed design keeps 22 pF and 10 uA at the nominal code and takes its noise down through the devices instead: the middle stages of each mirror chain run at several times the loop current at the same density, which passes their noise scaled by 1/K. The worst figure, 13.39 nA at ss_hot and the trimmed code, leaves 1.6 nA of the 15 nA.
 
 The hot slow corner is the worst because the trim raises its bias by 40% over the nominal code (code 122 against 87) to make up for the mobility, and the noise power follows the bias. At 70 C and the typical transistors the trimmed noise is 12.98 nA (tt_70c, code 101) against 11.56 nA at 0 C (tt_0c, code 81).
 

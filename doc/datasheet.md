@@ -23,7 +23,7 @@ The filter is the two-CCCDBA, two-CCCDA, two-grounded-capacitor biquad of Tsukut
 
 | block | cell | function |
 |---|---|---|
-| X0 | cccda_input | input copier, a class-AB input loop at a fixed bias (input resistance 1.3 to 1.7 kohm) with four copies of -I_in |
+| X0 | cccda_input | input copier, a class-AB input loop at a fixed bias (input resistance 1.5 kohm at tt, 1.3 to 1.7 kohm at the crossings, see Input) with four copies of -I_in |
 | X3, X2 | cccdba | the two integrators on C1 and C2 (22.0 pF of cap_cmim each, with about 300 ohm of rppd in series), at the f0 current |
 | X1 | cccda | the damping terminal on z1 at the Q current, with five copies of the band-pass current |
 | xshp, xsbs, xsap | summer | class-AB summing mirrors of the high-pass, band-stop and all-pass outputs |
@@ -62,7 +62,7 @@ The system trims f0 once, at its operating temperature, with its own signal sour
 2. Set the f0 code to (87 + 1)(1 MHz / f0)^2 - 1, rounded, and read f0 there.
 3. Step the code by one toward 1.0 MHz until the reading crosses it, and keep the code whose f0 lies nearest 1.0 MHz.
 
-At the corners the procedure picks codes 66 (ff_cold) to 122 (ss_hot) in 3 to 13 readings. f0 moves by 0.50 to 0.97% a code near 1 MHz and by about 0.18% a kelvin after the trim, so a change of about 15 K from the trim temperature uses the rest of the 3% limit. The source's capacitance enters through the input resistance: a 10 pF source reads f0 3.7% below a 1 pF source at the same code, so the trim must see the application's own source.
+At the corners the procedure picks codes 66 (ff_cold) to 122 (ss_hot) in 3 to 13 readings, and f0 moves by 0.50 to 0.97% a code near 1 MHz (trim bench readings of the sign-off run, extracted core). After the trim f0 moves by about 0.18% a kelvin (drift bench of the same run), so a change of about 15 K from the trim temperature uses the rest of the 3% limit. The source's capacitance enters through the input resistance: a 10 pF source reads f0 3.7% below a 1 pF source at the same code (see Input), so the trim must see the application's own source.
 
 ## Results
 
@@ -187,7 +187,7 @@ A Verilog-A model of every block (model/, compiled by OpenVAF) is fitted at each
 
 ## Known limits
 
-- At f0 code 511 and Q code 31, X2's buffer feed keeps 96 mV above Vdsat at 3.0 V on the slow hot corner, 4 mV short of the 100 mV aim (X1 keeps 109 mV there).
-- At f0 code 0 and Q code 0, a 5 uA input step (45 times the f0 current) leaves the band-pass in a limit cycle of about 0.25 uA at 92 kHz; steps in proportion to the f0 current decay.
-- The band-pass peak gain leaves +-1 dB above about code 310 on the slow cold corner (at code 511 it is -1.60 dB there).
-- f0 at a fixed code falls about 12.5% from 0 to 70 C, so the trim holds for about 15 K of change.
+- At f0 code 511 and Q code 31, X2's buffer feed keeps 96 mV above Vdsat at 3.0 V on the slow hot corner, 4 mV short of the 100 mV aim (range bench of the sign-off run, extracted core); X1 keeps about 109 mV there (its own reading in the record of the third headroom attempt).
+- At f0 code 0 and Q code 0, a 5 uA input step (45 times the f0 current) leaves the band-pass in a limit cycle of about 0.25 uA at 90 kHz, 400 us after the step (a 400 us transient of the filter through the bench fixture at tt, extracted core); steps in proportion to the f0 current decay (step bench of the sign-off run).
+- The band-pass peak gain leaves +-1 dB above about code 310 on the slow cold corner, and is -1.60 dB there at code 511 (codes bench of `make curves`).
+- f0 at a fixed code falls 12.3 to 12.8% from 0 to 70 C (drift bench of the sign-off run), so the trim holds for about 15 K of change.
