@@ -1,7 +1,7 @@
 dietune output offset currents at the nominal codes, no input
 .include cells/dietune.spice
 .include benches/nominal.spice
-.param powered=1 ramp=1n tcode=1n
+.param powered=1 ramp=1n tcode=1n midshift=0
 .include benches/fixture.spice
 
 isrc vmid iin dc 0

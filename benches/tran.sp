@@ -1,7 +1,7 @@
 dietune power-up and 1 MHz tone, whole IP in the time domain
 .include cells/dietune.spice
 .include benches/nominal.spice
-.param powered=0 ramp=10u tcode=12u
+.param powered=0 ramp=10u tcode=12u midshift=0
 .include benches/fixture.spice
 
 * idle from 20 to 25 us, then a 5 uA tone at 1 MHz

@@ -198,6 +198,106 @@ def run_compliance(simulator, level=10e-6, span=0.85, step=0.01, compliance=0.5,
     return figures
 
 
+# output compliance with a tone, the band-pass at f0 and the high-pass at 4 f0
+
+TONE_CASES = (("bp", 1.0), ("hp", 4.0))
+TONE_OFFSETS = (0.0, -0.5, 0.5)
+
+
+def run_tone_compliance(simulator, amplitude=10e-6, settle=8e-6, periods=4, step=5e-9):
+    readings = Readings(simulator)
+    code = benches.judged_codes(readings)["trimmed"]
+    f0 = readings.f0(code)
+    lines = [".control"]
+    cases = []
+    for name, multiple in TONE_CASES:
+        frequency = multiple * f0
+        meter = OUTPUTS[name][0]
+        stop = settle + periods / frequency
+        for offset in TONE_OFFSETS:
+            record = f"tone_{name}_{offset:+.1f}.txt"
+            lines += [f"alter {meter} dc = {offset:g}",
+                      f"alter @isrc[sin] = [ 0 {amplitude:g} {frequency:.9g} ]",
+                      f"tran {step:.9g} {stop:.9g} 0 {step:.9g}",
+                      f"wrdata {record} i({meter}) v({OUTPUTS[name][1]}) v(vmid)"]
+            cases.append((name, offset, frequency, stop, record))
+        lines.append(f"alter {meter} dc = 0")
+    lines.append(".endc")
+    body = f"isrc vmid iin dc 0 sin(0 {amplitude:g} {f0:.9g})\n" + "\n".join(lines)
+    simulator.run("tone_compliance", simulator.deck(f"dietune output compliance with a tone, f0 code {code}",
+                                                    code, trim.NOMINAL_Q_CODE, body))
+    figures = {"code": code, "f0_khz": f0 / 1e3}
+    centre = {}
+    for name, offset, frequency, stop, record in cases:
+        time, (output, pin, mid) = read_columns(simulator.folder / record, 3)
+        tone, _ = steady_fit(time, output, frequency, (stop - periods / frequency, stop))
+        swing = float(np.mean((pin - mid)[time >= settle]))
+        if abs(swing - offset) > 0.05:
+            raise SimulationError(f"{name} pin sits {swing:.3f} V from vmid, not {offset:+.1f} V")
+        if offset == 0.0:
+            centre[name] = tone
+        figures[f"{name}_tone_ua_{'mid' if offset == 0 else ('low' if offset < 0 else 'high')}"] = 1e6 * tone
+    for name, _ in TONE_CASES:
+        for side in ("low", "high"):
+            figures[f"{name}_tone_change_pct_{side}"] = 100 * (figures[f"{name}_tone_ua_{side}"] / 1e6
+                                                               / centre[name] - 1)
+    figures["tone_change_pct"] = max(abs(value) for key, value in figures.items() if "_tone_change_" in key)
+    figures["runs"] = simulator.runs
+    return figures
+
+
+# supply rejection, output current per volt on vdd
+
+def run_supply_rejection(simulator, multiples=(0.1, 1.0, 4.0)):
+    readings = Readings(simulator)
+    code = benches.judged_codes(readings)["trimmed"]
+    f0 = readings.f0(code)
+    meters = " ".join(f"i({meter})" for meter, _, _ in OUTPUTS.values())
+    lines = ["isrc vmid iin dc 0", ".control", "alter @vsupply[acmag] = 1"]
+    for index, multiple in enumerate(multiples):
+        lines += [f"ac lin 1 {multiple * f0:.9g} {multiple * f0:.9g}", f"wrdata supply_{index}.txt {meters}"]
+    lines.append(".endc")
+    simulator.run("supply_rejection", simulator.deck(f"dietune supply rejection, f0 code {code}", code,
+                                                     trim.NOMINAL_Q_CODE, "\n".join(lines)))
+    figures = {"code": code, "f0_khz": f0 / 1e3}
+    for index, multiple in enumerate(multiples):
+        try:
+            _, values = measure.read_wrdata(simulator.folder / f"supply_{index}.txt",
+                                            {"names": list(OUTPUTS), "complex": True, "rows": 1})
+        except measure.MeasurementError as error:
+            raise SimulationError(str(error)) from error
+        label = "100k" if multiple < 1 else ("f0" if multiple == 1 else "4f0")
+        for name in OUTPUTS:
+            figures[f"{name}_na_per_v_{label}"] = 1e9 * float(np.abs(values[name][0]))
+    figures["worst_na_per_v"] = max(value for key, value in figures.items() if "_na_per_v_" in key)
+    figures["runs"] = simulator.runs
+    return figures
+
+
+# mid-rail tolerance: trim, range and the top-code headroom with vmid moved from vdd/2
+
+MIDRAIL_SHIFTS = (-0.15, -0.1, -0.05, 0.05, 0.1, 0.15)
+
+
+def run_midrail(simulator, shifts=MIDRAIL_SHIFTS):
+    figures = {}
+    for shift in shifts:
+        simulator.midshift = shift
+        label = f"{'m' if shift < 0 else 'p'}{round(abs(shift) * 1e3):d}mv"
+        readings = Readings(simulator)
+        code, f0, _ = trim.trim(readings.f0)
+        figures[f"trim_error_pct_{label}"] = 100 * abs(f0 - trim.TARGET_HZ) / trim.TARGET_HZ
+        figures[f"q_{label}"] = readings.q(code)
+        figures[f"bp_peak_db_{label}"] = readings.peak_db(code)
+        figures[f"f0_high_khz_{label}"] = readings.f0(benches.HIGHEST_CODE) / 1e3
+        headroom, device = benches.smallest_margin(simulator.margins(benches.HIGHEST_CODE, benches.HIGHEST_Q_CODE))
+        figures[f"headroom_mv_{label}"] = headroom
+        print(f"midrail {shift:+.2f} V: trimmed code {code}, headroom limited by {device}")
+    simulator.midshift = 0.0
+    figures["runs"] = simulator.runs
+    return figures
+
+
 # retune transient
 
 def code_levels(code, bits=9):
@@ -309,6 +409,8 @@ def run_codes(simulator, start=1e3, stop=10e6, points=60):
 
 
 BENCHES = {"noise_density": run_noise_density, "impedance": run_impedance, "compliance": run_compliance,
+           "tone_compliance": run_tone_compliance,
+           "supply_rejection": run_supply_rejection, "midrail": run_midrail,
            "retune": run_retune, "codes": run_codes}
 
 

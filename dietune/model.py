@@ -170,14 +170,33 @@ def model_card(cell, params):
     return f".model {cell}_fit {MODULES[cell]} ({values})"
 
 
-def model_netlist(folder, built, fits):
-    """The cells as wrappers of the fitted modules, under the transistor cells' names and ports."""
+def unmodelled_cells(netlist):
+    """Subcircuits of the transistor netlist that have no module yet, as their text."""
+    blocks, current = [], None
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt":
+            current = [line] if fields[1] not in MODULES else None
+        elif current is not None:
+            current.append(line)
+            if keyword == ".ends":
+                blocks.append("\n".join(current))
+                current = None
+    return blocks
+
+
+def model_netlist(folder, built, fits, netlist=None):
+    """The cells as wrappers of the fitted modules, under the transistor cells' names and ports.
+    The loop's cells have no module yet, so they stay transistors from the netlist given."""
     lines = ["* dietune model cells, fitted at this corner", ".control"]
     lines += [f"pre_osdi {path}" for path in built.values()]
     lines.append(".endc")
     for cell in MODULES:
         lines.append(model_card(cell, fits[cell]["params"]))
         lines += [f".subckt {cell} {PORTS[cell]}", f"ncore {PORTS[cell]} {cell}_fit", ".ends"]
+    if netlist is not None:
+        lines += unmodelled_cells(netlist)
     path = Path(folder) / "model_cells.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -216,7 +235,7 @@ def fitted_model(simulator):
     for cell, fit in fits.items():
         for name, value in fit["errors"].items():
             figures[f"fit_{cell}_{name}"] = value
-    return Filter(folder, simulator.header, model_netlist(folder, built, fits)), figures
+    return Filter(folder, simulator.header, model_netlist(folder, built, fits, simulator.netlist)), figures
 
 
 def run_model(simulator):

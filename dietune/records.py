@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+LIMITED = re.compile(r"^\s*(\S.*?) limited by (\S+)\s*$")
 LOGS = ("run.log", "post.log", "command.log")
 
 
@@ -38,6 +39,24 @@ def figures_of(folder):
     return figures
 
 
+def limiting_devices(folder):
+    """The device that a bench names as limiting each of its margins ('... limited by DEVICE')."""
+    devices = {}
+    for log in (folder / name for name in LOGS):
+        if log.is_file():
+            for line in log.read_text(errors="replace").splitlines():
+                match = LIMITED.match(line)
+                if match:
+                    devices[match.group(1)] = match.group(2)
+    return devices
+
+
+def devices_of(spec):
+    """Limiting devices of every bench and run folder under a spec folder, as runs() finds them."""
+    return {bench.name: {run.name: limiting_devices(run) for run in sorted(bench.iterdir()) if run.is_dir()}
+            for bench in sorted(Path(spec).iterdir()) if bench.is_dir()}
+
+
 def runs(spec):
     """Figures of every bench and run folder under a signoff sim output's spec folder."""
     spec = Path(spec)
@@ -56,7 +75,8 @@ def number(value):
     return f"{value:.4g}"
 
 
-def crossings_table(found, corners):
+def crossings_table(found, corners, devices=None):
+    devices = devices or {}
     lines = []
     for bench, by_corner in found.items():
         missing = [corner for corner in corners if corner not in by_corner]
@@ -69,6 +89,10 @@ def crossings_table(found, corners):
             cells = [number(by_corner[corner][name]) if name in by_corner[corner] else "not printed"
                      for corner in corners]
             lines.append(f"| {name} | " + " | ".join(cells) + " |")
+        limits = devices.get(bench, {})
+        for context in sorted(set().union(*(limits.get(corner, {}) for corner in corners))):
+            cells = [limits.get(corner, {}).get(context, "not printed") for corner in corners]
+            lines.append(f"| {context}: limited by | " + " | ".join(cells) + " |")
         lines.append("")
     return "\n".join(lines)
 
@@ -148,12 +172,14 @@ def main(argv=None):
     parser.add_argument("--run", default="", help="the command that made the spec folder")
     args = parser.parse_args(argv)
     try:
-        found = {}
+        found, devices = {}, {}
         for spec in args.spec:
             for bench, by_run in runs(spec).items():
                 found.setdefault(bench, {}).update(by_run)
+            for bench, by_run in devices_of(spec).items():
+                devices.setdefault(bench, {}).update(by_run)
         if args.record in ("crossings", "budget"):
-            text = crossings_table(found, [corner for corner in args.corners.split(",") if corner])
+            text = crossings_table(found, [corner for corner in args.corners.split(",") if corner], devices)
         else:
             table, summary = mismatch_table(found, MISMATCH_FIGURES)
             margins = [f"{margin_sigmas(*summary[key], -1.0, 1.0):.1f} sigma at {key[1]}"

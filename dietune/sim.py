@@ -26,6 +26,8 @@ class Filter:
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
         self.runs = 0
+        # offset of the mid-rail from vdd/2, in V, for the mid-rail tolerance only
+        self.midshift = 0.0
 
     def deck(self, title, f0code, qcode, body):
         return "\n".join([
@@ -33,7 +35,7 @@ class Filter:
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {ROOT / 'cells' / 'dietune.spice'}",
-            f".param f0code={f0code} qcode={qcode} powered=1 ramp=1n tcode=1n",
+            f".param f0code={f0code} qcode={qcode} powered=1 ramp=1n tcode=1n midshift={self.midshift:g}",
             f".include {ROOT / 'benches' / 'fixture.spice'}",
             body,
             ".end",

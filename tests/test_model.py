@@ -81,6 +81,17 @@ def test_model_netlist_keeps_the_cells_ports(tmp_path):
         assert f".model {cell}_fit {model.MODULES[cell]} (rsense=10000)" in text
 
 
+def test_cells_without_a_module_stay_transistors(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt cccdba p n\nm1 p n 0 0 sg13_hv_nmos\n.ends\n"
+                       ".subckt levelup in out\nm2 out in 0 0 sg13_lv_nmos\n.ends levelup\n")
+    fits = {cell: {"params": {"rsense": 1e4}} for cell in model.MODULES}
+    built = {cell: tmp_path / f"{cell}.osdi" for cell in model.MODULES}
+    text = model.model_netlist(tmp_path, built, fits, netlist).read_text()
+    assert ".subckt levelup in out\nm2 out in 0 0 sg13_lv_nmos\n.ends levelup" in text
+    assert "m1 p n" not in text
+
+
 @pytest.mark.parametrize("cell", sorted(model.PORTS))
 def test_modules_and_wrappers_take_the_cells_ports(cell):
     root = model.ROOT

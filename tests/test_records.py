@@ -65,3 +65,14 @@ def test_mismatch_statistics_are_kept_apart_by_corner(tmp_path):
     _, summary = records.mismatch_table(records.runs(tmp_path), {"trim": ["bp_peak_db"]})
     assert summary[("trim", "tt", "bp_peak_db")][0] == pytest.approx(0.2)
     assert summary[("trim", "ff_cold", "bp_peak_db")][0] == pytest.approx(0.7)
+
+
+def test_crossings_table_keeps_the_limiting_device(tmp_path):
+    write_run(tmp_path / "summer_block" / "ss_cold", ["summer_margin_source_mv = 12",
+                                                      "summer at +30 uA limited by xbottom.nsg13_hv_nmos"])
+    write_run(tmp_path / "summer_block" / "ff_hot_3v0", ["summer_margin_source_mv = -22.8",
+                                                         "summer at +30 uA limited by xtop.nsg13_hv_pmos"])
+    table = records.crossings_table(records.runs(tmp_path), ["ss_cold", "ff_hot_3v0"],
+                                    records.devices_of(tmp_path))
+    assert "| summer at +30 uA: limited by | xbottom.nsg13_hv_nmos | xtop.nsg13_hv_pmos |" in table
+

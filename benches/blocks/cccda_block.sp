@@ -23,6 +23,19 @@ vq4 zq4 vlo 0
 rq5 zq5 vmid 1k noisy=0
 vq6 zq6 vmid 0
 
+* compliance, p driven by +-10 uA, every copy held at vmid or vmid +-0.5 V, so that each
+* copy is read with its pin both above and below vmid
+ic vmid pc dc 10u
+xc pc vmid vmid zc2 zc3 zc4 zc5 zc6 ibc vddc 0 vmid cccda
+ibcs vdd ibc {ibq}
+rbcs vdd ibc 10meg
+vddc vddc vdd 0
+vc2 zc2 vmid 0
+vc3 zc3 vhi 0
+vc4 zc4 vlo 0
+vc5 zc5 vhi 0
+vc6 zc6 vlo 0
+
 * offset, p open
 io vdd ibo {ibq}
 ro vdd ibo 10meg
@@ -40,6 +53,11 @@ set devices = ( $devices xbottom_p.nsg13_hv_nmos xbottomcopy_p.nsg13_hv_nmos xbo
 set devices = ( $devices xturncasc_n.nsg13_hv_nmos xturn_n.nsg13_hv_nmos xturn_p.nsg13_hv_pmos )
 set devices = ( $devices xztop2.nsg13_hv_pmos xzbottom2.nsg13_hv_nmos xzcasc2.nsg13_hv_nmos )
 set devices = ( $devices xztop4.nsg13_hv_pmos xzbottom3.nsg13_hv_nmos xzcasc3.nsg13_hv_nmos )
+set copies = ( xztop2.nsg13_hv_pmos xzbottom2.nsg13_hv_nmos xzcasc2.nsg13_hv_nmos )
+set copies = ( $copies xztop3.nsg13_hv_pmos xzbottom3.nsg13_hv_nmos xzcasc3.nsg13_hv_nmos )
+set copies = ( $copies xztop4.nsg13_hv_pmos xzbottom4.nsg13_hv_nmos xzcasc4.nsg13_hv_nmos )
+set copies = ( $copies xztop5.nsg13_hv_pmos xzbottom5.nsg13_hv_nmos xzcasc5.nsg13_hv_nmos )
+set copies = ( $copies xztop6.nsg13_hv_pmos xzbottom6.nsg13_hv_nmos xzcasc6.nsg13_hv_nmos )
 
 * nominal operating point, 4.69 uA (f0 code 87, Q code 12)
 op
@@ -81,6 +99,36 @@ noise v(zq5) vsp dec 20 1k 10meg
 setplot noise2
 let x1_noise_na = onoise_total/1k*1e9
 print x1_noise_na
+
+* every copy at +10 uA and -10 uA in p, pins at vmid and vmid +-0.5 V
+alter ic dc = 10u
+op
+let x1_copy_pos_margin_min_mv = 1e6
+foreach d $copies
+  let margin = (abs(@n.xc.$d$dsv)-abs(@n.xc.$d$dsat))*1e3
+  if margin < x1_copy_pos_margin_min_mv
+    let x1_copy_pos_margin_min_mv = margin
+    set limit = $d
+  end
+end
+let x1_copy_gain_hi_pos = i(vc3)/10u
+let x1_copy_gain_lo_pos = i(vc4)/10u
+print x1_copy_pos_margin_min_mv x1_copy_gain_hi_pos x1_copy_gain_lo_pos
+echo "x1 copies at +10 uA in p limited by $limit"
+alter ic dc = -10u
+op
+let x1_copy_neg_margin_min_mv = 1e6
+foreach d $copies
+  let margin = (abs(@n.xc.$d$dsv)-abs(@n.xc.$d$dsat))*1e3
+  if margin < x1_copy_neg_margin_min_mv
+    let x1_copy_neg_margin_min_mv = margin
+    set limit = $d
+  end
+end
+let x1_copy_gain_hi_neg = i(vc5)/-10u
+let x1_copy_gain_lo_neg = i(vc6)/-10u
+print x1_copy_neg_margin_min_mv x1_copy_gain_hi_neg x1_copy_gain_lo_neg
+echo "x1 copies at -10 uA in p limited by $limit"
 
 * headroom at f0 code 511 with Q code 12 (27 uA) and Q code 31 (62 uA)
 alter iq dc=27.2u

@@ -2,7 +2,7 @@
 
 The filter's f0 is set by the two integrating capacitors and the terminal resistances of the two CCCDBA loops, w0 = 1/sqrt(C1 C2 R_2 R_3). The capacitors are cap_cmim (22.0 pF each) and the resistances follow the f0 bias current, I_f0 = (code + 1) IREF/88, through the loop's gm. A fixed code therefore leaves f0 to spread with the capacitance, the mobility and threshold of the loop devices, the temperature and the supply, and the trim takes the spread out by choosing the code. The budget below sets each term against the trim's range and step, and then the band-pass noise current against the capacitance and the bias.
 
-Every figure is from the schematic with the extracted CCCDBA core (C only). The runs are named in the last column. "Budget run" is `make budget` (`signoff sim benches/budget.toml trim noise_paths`), whose figures are tabled in budget_runs.md, and "sign-off run" is `signoff run signoff/dietune.toml` at the four corners of the specification.
+Every figure is from the schematic of the filter with the extracted CCCDBA core (C only) in both CCCDBA instances, except where a row names another netlist: the block benches probe devices by their schematic names, so their figures come from the block's schematic alone. The runs are named in the last column. "Budget run" is `make budget` (`signoff sim benches/budget.toml trim noise_paths`), whose figures are tabled in budget_runs.md, and "sign-off run" is `signoff run signoff/dietune.toml` at the four corners of the specification.
 
 ## f0 spread at a fixed code
 
@@ -69,8 +69,9 @@ The hot slow corner is the worst because the trim raises its bias by 40% over th
 | Q at the trimmed code over the single-factor corners | 1.025 (tt_wcs) to 1.046 (tt_bcs) | budget run |
 | band-pass peak gain at the trimmed code | -0.23 to +0.38 dB against +-1 dB | sign-off run |
 | band-pass peak gain over 30 mismatch samples at tt and ff_cold | -0.22 to +0.63 dB, sigma 0.13 and 0.15 dB, 4.2 sigma from +1 dB at ff_cold | mismatch record |
-| X1's copies' lag at 1 MHz, which raises Q | 48.7 to 56.7 mrad at the four corners | cccda_block bench, schematic |
-| CCCDBA p to z lag at 1 MHz | 41 to 47 mrad | crossings record, cccdba_block |
+| X1's copies' lag at 1 MHz, which raises Q | 48.7 to 56.7 mrad at the four corners | cccda_block bench, schematic of the CCCDA |
+| CCCDBA p to z lag at 1 MHz | 41 to 47 mrad | crossings record, cccdba_block, schematic of the CCCDBA (not the extracted core) |
+| CCCDBA p to z complex error at 1 MHz and 10 uA, which holds the lag and the gain error together | 4.63 to 5.38% at the four corners | `signoff run signoff/cccdba.toml`, extracted core |
 | series rppd lead at 1 MHz, w0 R C | about 41 mrad | cells/dietune.spice, about 300 ohm |
 | low-pass THD, 10 uA peak at 200 kHz | 0.38 to 0.64% against 1% (worse code at each corner) | sign-off run |
 | supply current at tt and 3.3 V | 1071 uA against 1.5 mA | sign-off run, tran bench |
