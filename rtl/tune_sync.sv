@@ -1,0 +1,21 @@
+`timescale 1ns/1ps
+
+module tune_sync (
+  input  logic clk,
+  input  logic clear_n,
+  input  logic d,
+  output logic q
+);
+
+  logic first;
+
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) begin
+      first <= 1'b0;
+      q <= 1'b0;
+    end else begin
+      first <= d;
+      q <= first;
+    end
+
+endmodule
