@@ -39,7 +39,7 @@ dietune has no logic. The codes are static pins and the trim is a procedure of t
 | vmid | input | mid-rail reference at vdd/2, supplied by the host |
 | iref | input | 10 uA reference current, sunk by the IP |
 | iin | input | signal current into a low-impedance node at vmid (1.5 kohm at tt) |
-| ilp, ibp, ihp, ibs, iap | output | response currents into a next stage held near vmid, compliance vmid +-0.5 V; ibp is in phase with iin at f0 |
+| ilp, ibp, ihp, ibs, iap | output | response currents into a next stage held near vmid, compliance vmid +-0.5 V (see Outputs); ibp is in phase with iin at f0 |
 | f0c0 to f0c8 | input | f0 code, static CMOS levels, f0c8 the MSB; nominal code 87 |
 | qc0 to qc4 | input | Q code, static CMOS levels, qc4 the MSB; nominal code 12 |
 
@@ -143,13 +143,33 @@ The input resistance at iin is 1.49 kohm at tt with a phase under 0.3 degrees fr
 
 ## Outputs
 
-With a DC input of +-10 uA, every output stays within 0.94% of 10 uA over vmid +-0.5 V at ss_cold and within 0.83% at tt. The low-pass output at +10 uA has the least room, up to vmid + 0.53 V at ss_cold, and the band-pass output holds over +-0.85 V (`make curves`, compliance bench, tt and ss_cold at their trimmed codes, extracted core).
+With a DC input of +-10 uA, every output stays within 0.94% of 10 uA over vmid +-0.5 V at ss_cold and within 0.83% at tt. The low-pass output at +10 uA has the least room, up to vmid + 0.53 V at ss_cold. A DC input leaves the band-pass and high-pass outputs without signal, so their compliance is read with a tone instead: a 10 uA peak tone at f0 on the band-pass output and at 4 f0 on the high-pass output changes by at most 0.12% with the pin held at vmid - 0.5 V or vmid + 0.5 V against vmid (tone_compliance bench of `signoff sim benches/datasheet.toml`, tt and ss_hot at their trimmed codes, extracted core).
+
+X1's copies are also read alone with +-10 uA in p and their pins at vmid and vmid +-0.5 V (cccda_block bench, schematic). At -10 uA the sinking copy whose pin sits at vmid - 0.5 V (xzbottom4) keeps +53 to +147 mV of VDS - Vdsat at tt, ss_cold and ff_cold and falls 11.5 mV short of saturation at ss_hot, where its copy gain is 1.011. The tone readings above show no loss at that pin level, and the shortfall is listed as x1_copy_compliance.
 
 ![Output current error against output voltage](curve_compliance.png)
 
 The response at tt and the nominal codes is drawn below (`make plots`, ac bench, tt, extracted core).
 
 ![Response of the five outputs at tt](response_tt.png)
+
+## Supply rejection
+
+The output current per volt of ripple on vdd, at the trimmed code, with the next stages on a supply of their own (supply_rejection bench of `signoff sim benches/datasheet.toml`, every corner, extracted core). Each figure is the worst of the four corners, in nA per V.
+
+| output | 100 kHz | f0 | 4 f0 |
+|---|---|---|---|
+| ilp | 524 | 1109 | 2131 |
+| ibp | 246 | 1395 | 1949 |
+| ihp | 466 | 1477 | 715 |
+| ibs | 162 | 1507 | 1783 |
+| iap | 404 | 2903 | 3738 |
+
+10 mV of ripple at f0 therefore gives at most 29 nA on the all-pass output, against the 10 uA full scale. vmid and IREF come from the receiver and are not included.
+
+## Mid-rail tolerance
+
+vmid is held at vdd/2 in every bench. With vmid moved from vdd/2 at ss_hot, the corner with the least headroom, the trim lands within 0.25% of 1.0 MHz, Q stays 1.020 to 1.024 and the band-pass peak gain -0.21 to -0.27 dB from -150 mV to +150 mV, while f0 at code 511 stays above 1800 kHz from -150 mV to +100 mV (1930 kHz at +100 mV, 1473 kHz at +150 mV). The smallest VDS - Vdsat at f0 code 511 and Q code 31 is +1.6, +49 and +97 mV at -150, -100 and -50 mV, and +36, -22 and -66 mV at +50, +100 and +150 mV. The rows read here therefore hold for vmid within -150 mV and +100 mV of vdd/2, and every device at the top codes stays saturated within -150 mV and +50 mV (midrail bench of `signoff sim benches/datasheet.toml`, ss_hot, extracted core). The other rows (THD, noise, range_low, step) were not run with vmid moved.
 
 ## Distortion
 

@@ -199,3 +199,13 @@ Each attempt has a record of its own in doc/attempts (the change, the run, the f
 | x1_headroom (aim) | 3 | X1's loop bias compressed by rppd under its reference copies (30 of 62 uA at the top code), loop NMOS doubled | X1 +109 mV at ss_hot; filter +96 mV at ss_hot in X2's buffer feed; adopted |
 
 The noise and function rows are met by the changed design, and every row of the specification that is built is met in `signoff run signoff/dietune.toml` on the schematic with the extracted CCCDBA core. The headroom aim of +100 mV at f0 code 511 and Q code 31 is met by X1 after its third attempt (+109 mV), and the filter misses it by 4 mV at ss_hot in X2's buffer feed (+96.1 mV), which stays in the pending list as x1_headroom. The third attempt at the THD stretch goal, made on the design before X1's third attempt, meets it on the schematic (0.18 to 0.28% at the four corners), but it was not adopted: it adds 164 uA of supply at tt, past the 1.2 mA aim of the changed design, takes the noise margin at ss_hot from 1.2 to 0.5 nA, and its layout was neither checked nor extracted. thd_stretch therefore stays a printed stretch miss, 0.38 to 0.64% in the adopted design.
+
+## Loop logic
+
+**A swapped probe locked as usual.** A pair rule that held the code on any pair of disagreeing readings gave the same code and the same lock with the probe's polarity reversed, so the fault was invisible to every check. The lock window now counts only consistent pairs (c - 1/2 reads raise and c + 1/2 reads lower), so a reversed probe never asserts locked (Icarus bench, 26 failed checks with the fault applied).
+
+**42,949 unknown cycles read in a clean run.** Icarus 13 evaluates `$isunknown` on a concatenation as true inside an `if` for known values. The bench tests the reduction XOR of the outputs against 1'bx instead.
+
+**A case that stopped the comparator while locked waited two frames.** A move needs two agreeing readings after the change, which can take three frames. The case now waits four.
+
+**Unconstrained endpoint in timing.** The asynchronous inputs had no input delay, so the first stage of the clock_ok synchroniser stayed unconstrained. The SDC sets a zero input delay under their 10 ns bound.
