@@ -25,19 +25,19 @@ NWELL = (31, 0)
 THICKGATEOX = (44, 0)
 
 # placement groups, rows from the bottom
-# a group is matched as a whole (interdigitated and common-centroid, one dummy
-# finger at each end); "part" splits its fingers over two rows
+# a group is matched as a whole (interdigitated and common-centroid), and every
+# diffusion island in it ends in a dummy finger; "part" splits its fingers over two rows
 FLOORPLAN = [
     [("xbias xtap xsink_p xsink_n xsink_w", 1, 2), ("xndiode_p xnout_p", 1, 1)],
     [("xbias xtap xsink_p xsink_n xsink_w", 2, 2), ("xndiode_n xnout_n", 1, 1)],
-    [("xbiastop xtapcasc", 1, 1), ("xndiode_w xnout_w1 xnout_w2", 1, 1)],
+    [("xtapcasc", 1, 1), ("xbiastop", 1, 1)],
     [("xbottom_p xbottomcopy_p xinv1_bottom xinv2_bottom", 1, 1),
-     ("xbottomcasc_p xinv1_casc xinv2_casc xzcasc_p xzcasc_n", 1, 1)],
+     ("xbottomcasc_p xinv1_casc xinv2_casc xzcasc_n xzcasc_p", 1, 1), ("xndiode_w xnout_w1 xnout_w2", 1, 1)],
     [("xbottom_n xzbottom_n", 1, 1), ("xtopturn_p xzbottom_p", 1, 1), ("xwbottom", 1, 1)],
-    [("xpdiode_p xpout_p", 1, 1), ("xpdiode_n xpout_n", 1, 1), ("xpdiode_w xpout_w1 xpout_w2", 1, 1)],
+    [("xpdiode_p xpout_p", 1, 1), ("xpdiode_n xpout_n", 1, 1), ("xpdiode_w xpout_w1 xpout_w2", 1, 1),
+     ("xwtop", 1, 1)],
     [("xpref xfeed_p xfeed_n xfeed_w", 1, 2), ("xtop_p xtopcopy_p xinv1_top xinv2_top", 1, 1)],
-    [("xpref xfeed_p xfeed_n xfeed_w", 2, 2), ("xtop_n xztop_n", 1, 1),
-     ("xbottomturn_p xztop_p", 1, 1), ("xwtop", 1, 1)],
+    [("xpref xfeed_p xfeed_n xfeed_w", 2, 2), ("xtop_n xztop_n", 1, 1), ("xbottomturn_p xztop_p", 1, 1)],
 ]
 
 # drawn rules, in nm (kit values or above)
@@ -65,6 +65,9 @@ PSD_AROUND = 300
 NWELL_AROUND = 800
 TIE = 500
 TAP_SPAN = 30000
+
+# nets held by a supply or a bias, where a dummy's load costs nothing
+HELD = {"vdd", "vss", "vmid", "ib"}
 
 
 def value(text):
@@ -115,33 +118,127 @@ def pattern(names, devices, part, parts):
         counts[name] = total // parts
     order = names[part - 1:] + names[:part - 1]
     left = {name: counts[name] // 2 for name in order}
-    half = []
+    middle = [name for name in order if counts[name] % 2]
+
+    # In a mirror, where every device has the same source, a lone finger of the diode (listed
+    # first) goes to the centre to pair with its mirror image, and the other lone fingers go to
+    # the outer ends. Every drain but the outermost then lies between two fingers of its own device.
+    outer = []
+    centre = []
+    if len({devices[name]["source"] for name in names}) == 1:
+        for name in order:
+            if left[name] % 2:
+                left[name] -= 1
+                if name == names[0] and not middle:
+                    centre.append(name)
+                else:
+                    outer.append(name)
+
+    half = list(outer)
     while any(left.values()):
         for name in order:
             take = min(2, left[name])
             half += [name] * take
             left[name] -= take
-    middle = [name for name in order if counts[name] % 2]
+    half += centre
     return half + middle + half[::-1]
 
 
-def dummy(neighbour):
-    rail = "vss" if neighbour["kind"] == "nmos" else neighbour["bulk"]
-    return dict(neighbour, name="dummy", drain=rail, gate=rail, source=rail, bulk=rail)
+def dummy(neighbour, net):
+    # The gate joins the abutted net as well, so the dummy never conducts. The sign-off LVS drops
+    # a device with gate, source and drain on one net, but keeps one with its gate on a rail.
+    return dict(neighbour, name="dummy", drain=net, gate=net, source=net)
 
 
-def orient(finger, previous, following):
-    options = [(finger["source"], finger["drain"]), (finger["drain"], finger["source"])]
-    shared = [option for option in options if option[0] == previous]
-    candidates = shared or options
-    if following is not None:
-        if following is finger or following.get("name") == finger.get("name"):
-            wanted = {finger["drain"]}
+def sides(finger, flip):
+    return (finger["drain"], finger["source"]) if flip else (finger["source"], finger["drain"])
+
+
+def joins(first, second):
+    return first["width"] == second["width"] and first["bulk"] == second["bulk"]
+
+
+def edge_cost(net, finger, signals):
+    # An island edge gets a dummy whose junction and gate load the edge's net. That load is free
+    # on a held net or on the well's own net, and costs least on a port, which a low impedance
+    # drives or loads. Inside the cell it costs most on a mirror's drain.
+    if net in HELD or net == finger["bulk"]:
+        return 0
+    if net in signals:
+        return 1
+    return 2 if net == finger["source"] else 3
+
+
+def junction(before, before_flip, after, after_flip, split, signals):
+    """Islands opened and dummy cost added where two fingers meet."""
+    right = sides(before, before_flip)[1]
+    left = sides(after, after_flip)[0]
+    if split or right != left or not joins(before, after):
+        return 1, edge_cost(right, before, signals) + edge_cost(left, after, signals)
+    return 0, 0
+
+
+def cost(sequence, flips, splits, signals):
+    breaks = 0
+    penalty = edge_cost(sides(sequence[0], flips[0])[0], sequence[0], signals)
+    for position in range(1, len(sequence)):
+        opened, added = junction(sequence[position - 1], flips[position - 1], sequence[position],
+                                 flips[position], position in splits, signals)
+        breaks += opened
+        penalty += added
+    penalty += edge_cost(sides(sequence[-1], flips[-1])[1], sequence[-1], signals)
+    return breaks, penalty
+
+
+def best_flips(sequence, splits, closed, signals):
+    """Orientation of each finger with the fewest islands, then the cheapest dummies."""
+    states = {}
+    for flip in (False, True):
+        states[flip] = ((0, edge_cost(sides(sequence[0], flip)[0], sequence[0], signals)), [flip])
+    for position in range(1, len(sequence)):
+        following = {}
+        for flip in (False, True):
+            options = []
+            for previous, ((breaks, penalty), flips) in states.items():
+                opened, added = junction(sequence[position - 1], previous, sequence[position], flip,
+                                         position in splits, signals)
+                options.append(((breaks + opened, penalty + added), flips + [flip]))
+            following[flip] = min(options, key=lambda option: option[0])
+        states = following
+    if closed:
+        for flip, ((breaks, penalty), flips) in states.items():
+            last = edge_cost(sides(sequence[-1], flip)[1], sequence[-1], signals)
+            states[flip] = ((breaks, penalty + last), flips)
+    return min(states.values(), key=lambda state: state[0])[1]
+
+
+def arrange(sequence, splits, signals):
+    """Splits a row group into islands, each closed by a dummy at both ends."""
+    flips = best_flips(sequence, splits, True, signals)
+    names = [finger["name"] for finger in sequence]
+    half = len(sequence) // 2
+    if len(sequence) % 2 == 0 and names == names[::-1] and half:
+        # mirrored about the centre when that costs nothing
+        left = best_flips(sequence[:half], splits, half in splits, signals)
+        mirrored = left + [not flip for flip in left[::-1]]
+        if cost(sequence, mirrored, splits, signals) <= cost(sequence, flips, splits, signals):
+            flips = mirrored
+
+    islands = []
+    for position, (finger, flip) in enumerate(zip(sequence, flips)):
+        left, right = sides(finger, flip)
+        if islands and position not in splits and islands[-1][-1][2] == left \
+                and joins(islands[-1][-1][0], finger):
+            islands[-1].append((finger, left, right))
         else:
-            wanted = {following["source"], following["drain"]}
-        preferred = [option for option in candidates if option[1] in wanted]
-        candidates = preferred or candidates
-    return candidates[0], bool(shared)
+            islands.append(Island([(finger, left, right)]))
+            islands[-1].tapped = position in splits
+    for island in islands:
+        first, left, _ = island[0]
+        last, _, right = island[-1]
+        island.insert(0, (dummy(first, left), left, left))
+        island.append((dummy(last, right), right, right))
+    return islands
 
 
 class Island(list):
@@ -176,19 +273,24 @@ class Row:
         bottom = self.contacts_column(x, height)
         center = x + CONT_SIZE // 2
         self.up.append((center, bottom - 50, net))
+        return bottom
 
     def island(self, fingers):
         height = fingers[0][0]["width"]
         x0 = self.x
         x = x0 + CONT_IN_ACTIV
-        self.column(x, height, fingers[0][1])
-        for finger, _, right in fingers:
+        bottom = self.column(x, height, fingers[0][1])
+        for index, (finger, _, right) in enumerate(fingers):
             gate = x + CONT_SIZE + CONT_TO_GATE
             length = finger["length"]
             self.rect(GATPOLY, gate, -(GATE_CONT_TO_ACTIV + CONT_SIZE + 70), gate + length, height + POLY_END)
             center = gate + length // 2 // 5 * 5
             self.rect(CONT, center - 80, -(GATE_CONT_TO_ACTIV + CONT_SIZE), center + 80, -GATE_CONT_TO_ACTIV)
-            self.down.append((center, -GATE_CONT_TO_ACTIV + 50, finger["gate"]))
+            outer = x if index == 0 else gate + length + CONT_TO_GATE
+            if finger["name"] == "dummy":
+                self.tie(center, outer + CONT_SIZE // 2, bottom)
+            else:
+                self.down.append((center, -GATE_CONT_TO_ACTIV + 50, finger["gate"]))
             x = gate + length + CONT_TO_GATE
             self.column(x, height, right)
         x1 = x + CONT_SIZE + CONT_IN_ACTIV
@@ -198,6 +300,13 @@ class Row:
         self.height = max(self.height, height)
         self.x = x1
 
+    def tie(self, gate, column, bottom):
+        # a dummy's gate contact joins its outer column on Metal1 under the active
+        low = -(GATE_CONT_TO_ACTIV + CONT_SIZE + 50)
+        high = -GATE_CONT_TO_ACTIV + 50
+        self.rect(METAL1, min(gate, column) - STRIP // 2, low, max(gate, column) + STRIP // 2, high)
+        self.rect(METAL1, column - STRIP // 2, low, column + STRIP // 2, bottom)
+
     def tap(self, net, height):
         x0 = self.x
         self.rect(ACTIV, x0, 0, x0 + TAP, height)
@@ -205,7 +314,7 @@ class Row:
         self.x = x0 + TAP
 
 
-def build_row(groups, devices):
+def build_row(groups, devices, signals):
     kinds = {devices[name]["kind"] for names, _, _ in groups for name in names.split()}
     if len(kinds) != 1:
         raise SystemExit(f"row mixes {kinds}")
@@ -214,29 +323,23 @@ def build_row(groups, devices):
         if index:
             row.x += WELL_GAP if row.kind == "pmos" else GROUP_GAP
         sequence = [dict(devices[name], name=name) for name in pattern(names.split(), devices, part, parts)]
-        sequence = [dummy(sequence[0])] + sequence + [dummy(sequence[-1])]
 
-        # a long well gets taps inside it, at finger boundaries placed symmetrically
+        # a long well gets taps inside it, between finger pairs and placed symmetrically, so
+        # that no tapped stretch with its dummies runs longer than TAP_SPAN
         splits = set()
         if row.kind == "pmos":
             pitch = sequence[0]["length"] + CONT_SIZE + 2 * CONT_TO_GATE
-            segments = -(-len(sequence) * pitch // TAP_SPAN)
-            splits = {round(index * len(sequence) / segments) for index in range(1, segments)}
+            total = len(sequence)
+            segments = 1
+            while (-(-total // segments) + 2) * pitch > TAP_SPAN and segments < total:
+                segments += 1
+            for index in range(1, (segments + 1) // 2):
+                split = 2 * round(index * total / segments / 2)
+                splits |= {split, total - split}
+            if segments % 2 == 0:
+                splits.add(total // 2)
 
-        islands = []
-        previous = None
-        for position, finger in enumerate(sequence):
-            following = sequence[position + 1] if position + 1 < len(sequence) else None
-            (left, right), shared = orient(finger, previous, following)
-            same = islands and shared and position not in splits \
-                and islands[-1][-1][0]["width"] == finger["width"] \
-                and islands[-1][-1][0]["bulk"] == finger["bulk"]
-            if same:
-                islands[-1].append((finger, left, right))
-            else:
-                islands.append(Island([(finger, left, right)]))
-                islands[-1].tapped = position in splits
-            previous = right
+        islands = arrange(sequence, splits, signals)
 
         wells = []
         for island in islands:
@@ -301,7 +404,8 @@ def build(path):
     if unknown or unplaced:
         raise SystemExit(f"floorplan and netlist differ: not in the netlist {unknown}, "
                          f"not placed exactly once {unplaced}")
-    rows = [build_row(groups, devices) for groups in FLOORPLAN]
+    signals = set(ports) - HELD
+    rows = [build_row(groups, devices, signals) for groups in FLOORPLAN]
 
     # Each drain and source column rises on Metal1 to a Metal2 track above its row, and each
     # gate drops to a track below it. Nets that leave a channel, and the ports, get a Metal3 trunk.
