@@ -209,3 +209,11 @@ The noise and function rows are met by the changed design, and every row of the 
 **A case that stopped the comparator while locked waited two frames.** A move needs two agreeing readings after the change, which can take three frames. The case now waits four.
 
 **Unconstrained endpoint in timing.** The asynchronous inputs had no input delay, so the first stage of the clock_ok synchroniser stayed unconstrained. The SDC sets a zero input delay under their 10 ns bound.
+
+## Layout of the redrawn core
+
+**Dummies with their gates off were refused by LVS.** A dummy with its source and drain on a signal net and its gate on vss or the well's supply is counted as a device that the schematic lacks. Each dummy now ties its gate, source and drain to the net of the diffusion it abuts, so it never conducts and the LVS drops it as shorted.
+
+**The first arrangement raised the p-to-z error to 5.90% at tt.** It put dummies on p, n and the mirror drains, whose capacitance slows the loops (about +0.09 points per 20 fF on top_p and +0.04 on p). Each finger's orientation is now chosen for the fewest islands and then the cheapest dummy nets, which gives 5.35% (`signoff run signoff/cccdba.toml`, extracted core, limit 12%).
+
+**Row 2 grew to 324 um.** The seven islands of the bias cascode group each needed two dummies. The group was split in two and two groups moved to other rows.
