@@ -72,7 +72,7 @@ The `model` bench fits every parameter at its own corner from DC sweeps to +-20 
 
 ## CCCDBA layout
 
-The CCCDBA core is drawn by `layout/cccdba.py` (gdstk) as one flat cell of 257 x 160 um (41,117 um2) in eight rows of folded sg13_hv devices, NMOS below and PMOS above, picture in `doc/cccdba_layout.png`. The script reads every device size and connection from `cells/cccdba.spice` and keeps only the placement groups and the order of the rows. Each loop pair and each mirror with its copies is interdigitated about a common centroid, with a dummy finger at each end of its row, and the bias and feed mirrors are split over two rows. Every PMOS group with its own source sits in its own n-well tied to that source, and a substrate tie strip runs between the rows. A new or renamed device stops the script until it is given a group.
+The CCCDBA core is drawn by `layout/cccdba.py` (gdstk) as one flat cell of 226.7 x 150.8 um (34,175 um2) in eight rows of folded sg13_hv devices, NMOS below and PMOS above, picture in `doc/cccdba_layout.png`. The script reads every device size and connection from `cells/cccdba.spice` and keeps only the placement groups and the order of the rows. Each loop pair and each mirror with its copies is interdigitated about a common centroid, and the bias and feed mirrors are split over two rows. Every diffusion island is bounded by a dummy finger at each end, so no active finger of a matched group sits at an island edge. A dummy takes the net of the diffusion it abuts on its gate, source and drain, so it never conducts and LVS drops it as shorted (a gate tied off to a rail would leave it a device that the schematic lacks). Each finger's orientation is chosen for the fewest islands and then for dummies on the nets that load the loops least, and a mirror's diode fingers sit in the middle of the group, sharing their drain as the copies do. Every PMOS group with its own source sits in its own n-well tied to that source, and a substrate tie strip runs between the rows. A new or renamed device stops the script until it is given a group.
 
 Drain and source columns rise on Metal1 to Metal2 tracks above their row, gates drop to tracks below it, and nets that join rows run on Metal3. The ports are labelled on their Metal3 lines. The netlist carries no wire estimates, because every bench of the filter simulates the extraction of the drawn core (C only).
 
@@ -80,10 +80,12 @@ Drain and source columns rise on Metal1 to Metal2 tracks above their row, gates 
 
 | corner | p to z | n to -z | limit |
 |---|---|---|---|
-| tt | 4.91% | 2.55% | 12% |
-| ss_cold | 4.81% | 2.50% | 12% |
-| ss_hot | 5.38% | 2.77% | 12% |
-| ff_cold | 4.63% | 2.42% | 12% |
+| tt | 5.35% | 2.92% | 12% |
+| ss_cold | 5.25% | 2.88% | 12% |
+| ss_hot | 5.89% | 3.21% | 12% |
+| ff_cold | 5.02% | 2.74% | 12% |
+
+The 136 dummies add capacitance on the loop nodes and raise the p-to-z error by about 0.45 points against the core drawn with dummies on vss alone (4.91% at tt), all of it from the dummies' diffusion.
 
 `make layout` draws the core into build/gds/cccdba.gds and runs `layout/rules.py`, the project's own check of two of the kit's rules (LU.b, and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2), which must report no violation.
 
