@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 iiref vdd iref 10u
 riref vdd iref 10meg
 
-xdut iref f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8 qc0 qc1 qc2 qc3 qc4
-+ if0a if0b iq ix0 is1 is2 is3 vdd 0 bias
+xdut iref f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8 qc0 qc1 qc2 qc3 qc4 probe
++ if0a if0b iq ix0 is1 is2 is3 if0m im vdd 0 bias
 
 * code drivers, set from the loop below
 vf0 df0 0 0
@@ -27,6 +27,10 @@ rf5 df5 f0c5 1k
 rf6 df6 f0c6 1k
 rf7 df7 f0c7 1k
 rf8 df8 f0c8 1k
+
+* probe off
+vpr dpr 0 0
+rpr dpr probe 1k
 
 * nominal Q code 12
 vq0 dq0 0 0
@@ -57,6 +61,8 @@ xlx lx lx 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl1 l1 l1 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl2 l2 l2 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl3 l3 l3 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlm if0m if0m 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlim im im 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .control
 * one operating point per code. Every plot is dropped after it is read, so an

@@ -1,4 +1,4 @@
-.subckt bias iref f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8 qc0 qc1 qc2 qc3 qc4 if0a if0b iq ix0 is1 is2 is3 vdd vss
+.subckt bias iref f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8 qc0 qc1 qc2 qc3 qc4 probe if0a if0b iq ix0 is1 is2 is3 if0m im vdd vss
 
 * reference
 * the stacked diode biases both cascodes, so xnm sees the drain voltage of xnr
@@ -105,6 +105,36 @@ xqs3 iq qn3 qd3 qd3 sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u p
 xqu4 qd4 pf vdd vdd sg13_hv_pmos w=16u l=4u ng=8 as=3.34p ad=3.04p ps=42.68u pd=38.08u
 xqs4 iq qn4 qd4 qd4 sg13_hv_pmos w=32u l=0.4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
+* f0 output of the master, drawn as the two integrator outputs
+xpm dm pf vdd vdd sg13_hv_pmos w=32u l=4u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+xsm if0m vss dm dm sg13_hv_pmos w=32u l=0.4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+
+* half-LSB probe, I_f0m = I_f0 + (probe - 1/2) IREF/88
+* stacks of DAC unit devices from pbias: four in series give one LSB, eight give half
+* of it; probe steers the LSB into if0m or dumps it, and the half LSB is always taken out
+xpl1 pl1 pbias vdd vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpl2 pl2 pbias pl1 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpl3 pl3 pbias pl2 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpl4 pl4 pbias pl3 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpls if0m probeb pl4 vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpld vss probe pl4 vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xph1 ph1 pbias vdd vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xph2 ph2 pbias ph1 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xph3 ph3 pbias ph2 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xph4 ph4 pbias ph3 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xph5 ph5 pbias ph4 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xph6 ph6 pbias ph5 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xph7 ph7 pbias ph6 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xph8 nh pbias ph7 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* weak inversion at 57 nA, L 8u against the drain swing of if0m
+xnh nh nh vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnhm if0m nh vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xiprp probeb probe vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xiprn probeb probe vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* fixed output of the master's support
+xpxm im pbias vdd vdd sg13_hv_pmos w=26.4u l=8u ng=22 as=5.376p ad=5.016p ps=37.76u pd=34.76u
+
 * wire load estimate
 xcw_pbias pbias vss cparasitic c=50f
 xcw_fsum fsum vss cparasitic c=50f
@@ -144,5 +174,9 @@ xcw_qn1 qn1 vss cparasitic c=5f
 xcw_qn2 qn2 vss cparasitic c=5f
 xcw_qn3 qn3 vss cparasitic c=5f
 xcw_qn4 qn4 vss cparasitic c=5f
+xcw_dm dm vss cparasitic c=5f
+xcw_pl4 pl4 vss cparasitic c=5f
+xcw_nh nh vss cparasitic c=5f
+xcw_probeb probeb vss cparasitic c=5f
 
 .ends bias

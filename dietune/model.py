@@ -21,7 +21,8 @@ PORTS = {
     "cccda": "p n zp1 zp2 zp3 zp4 zp5 zp6 ib vdd vss vmid",
     "cccda_input": "n zp1 zp2 zp3 zp4 ib vdd vss vmid",
     "summer": "in out ib vdd vss vmid",
-    "bias": "iref f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8 qc0 qc1 qc2 qc3 qc4 if0a if0b iq ix0 is1 is2 is3 vdd vss",
+    "bias": "iref f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8 qc0 qc1 qc2 qc3 qc4 probe if0a if0b iq ix0 is1 is2 is3 "
+            "if0m im vdd vss",
 }
 
 # the f0 law is fitted over codes spread on a log scale; Q code 0 and each Q bit alone give the
@@ -135,8 +136,8 @@ def fit_bias(simulate, vdd):
     weights add up."""
     points = bias_points(BIAS_F0_CODES + BIAS_F0_CHECKS, BIAS_Q_CODES + BIAS_Q_CHECKS)
     lines = [f"vdd vdd 0 {vdd:g}", "iiref vdd iref 10u", "riref vdd iref 10meg",
-             "xdut iref f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8 qc0 qc1 qc2 qc3 qc4",
-             "+ if0a if0b iq ix0 is1 is2 is3 vdd 0 bias"]
+             "xdut iref f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8 qc0 qc1 qc2 qc3 qc4 0",
+             "+ if0a if0b iq ix0 is1 is2 is3 vdd vdd vdd 0 bias"]
     lines += [f"vf{bit} f0c{bit} 0 dc 0" for bit in range(9)]
     lines += [f"vq{bit} qc{bit} 0 dc 0" for bit in range(5)]
     lines += [f"vload_{pin} {pin} 0 dc {BIAS_PIN_V:g}" for pin in ("if0a", "if0b", "iq", "ix0", "is1", "is2", "is3")]

@@ -2,11 +2,11 @@
 `include "disciplines.vams"
 
 module bias_va(iref, f0c0, f0c1, f0c2, f0c3, f0c4, f0c5, f0c6, f0c7, f0c8,
-               qc0, qc1, qc2, qc3, qc4, if0a, if0b, iq, ix0, is1, is2, is3, vdd, vss);
+               qc0, qc1, qc2, qc3, qc4, probe, if0a, if0b, iq, ix0, is1, is2, is3, if0m, im, vdd, vss);
     inout iref, f0c0, f0c1, f0c2, f0c3, f0c4, f0c5, f0c6, f0c7, f0c8;
-    inout qc0, qc1, qc2, qc3, qc4, if0a, if0b, iq, ix0, is1, is2, is3, vdd, vss;
+    inout qc0, qc1, qc2, qc3, qc4, probe, if0a, if0b, iq, ix0, is1, is2, is3, if0m, im, vdd, vss;
     electrical iref, f0c0, f0c1, f0c2, f0c3, f0c4, f0c5, f0c6, f0c7, f0c8;
-    electrical qc0, qc1, qc2, qc3, qc4, if0a, if0b, iq, ix0, is1, is2, is3, vdd, vss;
+    electrical qc0, qc1, qc2, qc3, qc4, probe, if0a, if0b, iq, ix0, is1, is2, is3, if0m, im, vdd, vss;
 
     // the reference pin is held near the level of the cell's own diode, so that the bench's
     // leakage from vdd into it is the same as on the transistors, and its current is sensed
@@ -59,10 +59,13 @@ module bias_va(iref, f0c0, f0c1, f0c2, f0c3, f0c4, f0c5, f0c6, f0c7, f0c8,
 
         I(vdd, if0a) <+ current_f0;
         I(vdd, if0b) <+ current_f0;
+        // the master's output, half an LSB below or above the filter's code
+        I(vdd, if0m) <+ current_f0 + (bit(V(probe, vss), threshold) - 0.5) * reference / 88;
         I(vdd, iq) <+ current_q;
         I(vdd, ix0) <+ gain_fixed * reference;
         I(vdd, is1) <+ gain_fixed * reference;
         I(vdd, is2) <+ gain_fixed * reference;
         I(vdd, is3) <+ gain_fixed * reference;
+        I(vdd, im) <+ gain_fixed * reference;
     end
 endmodule
