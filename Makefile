@@ -2,7 +2,8 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/dietune.toml
 BENCHES := trim range dac ac thd noise tran step drift
-BLOCKS := cccdba_block cccda_block cccda_input_block summer_block bias_block
+BLOCKS := cccdba_block cccda_block cccda_input_block summer_block bias_block \
+	tune_master_block tune_comparator_block levelshift_block codemux_block detectors_block
 CORNER ?= tt
 # cores that each signoff sim of a record may take
 JOBS ?= 8
@@ -11,9 +12,9 @@ JOBS ?= 8
 
 all: typical
 
-fixture: benches/fixture.spice benches/nominal.spice tests/cases/garbled_ac.txt
+fixture: benches/fixture.spice benches/nominal.spice benches/fixture_loop.spice tests/cases/garbled_ac.txt
 
-benches/fixture.spice benches/nominal.spice: benches/make_fixture.py dietune/trim.py
+benches/fixture.spice benches/nominal.spice benches/fixture_loop.spice: benches/make_fixture.py dietune/trim.py
 	$(PYTHON) benches/make_fixture.py
 
 tests/cases/garbled_ac.txt: tests/cases/make_cases.py dietune/measure.py

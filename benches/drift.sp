@@ -3,6 +3,7 @@ dietune f0 at a fixed code at 0 and 70 C
 .include benches/nominal.spice
 .param powered=1 ramp=1n tcode=1n midshift=0
 .include benches/fixture.spice
+.options klu
 
 isrc vmid iin dc 0 ac 1
 

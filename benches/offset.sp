@@ -3,6 +3,7 @@ dietune output offset currents at the nominal codes, no input
 .include benches/nominal.spice
 .param powered=1 ramp=1n tcode=1n midshift=0
 .include benches/fixture.spice
+.options klu
 
 isrc vmid iin dc 0
 

@@ -3,6 +3,7 @@ dietune power-up and 1 MHz tone, whole IP in the time domain
 .include benches/nominal.spice
 .param powered=0 ramp=10u tcode=12u midshift=0
 .include benches/fixture.spice
+.options klu
 
 * idle from 20 to 25 us, then a 5 uA tone at 1 MHz
 isrc vmid iin dc 0 ac 1 sin(0 5u 1meg 25u)

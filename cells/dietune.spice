@@ -1,12 +1,105 @@
 * dietune current-mode universal biquad, top level
 
-.subckt dietune iin ilp ibp ihp ibs iap iref f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8
-+ qc0 qc1 qc2 qc3 qc4 vdd vss vmid
+* self-calibrating f0 loop: the bias distributor with the master's f0 output, the master and
+* its comparator, the code selector, the supply detectors and the level shifters to the logic;
+* the missing-clock detector sits at the top, beside the clock pin
+
+.subckt dietune_loop iref f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8
++ qc0 qc1 qc2 qc3 qc4 if0a if0b iq ix0 is1 is2 is3 vddd clock_ok tune
++ logic_code0 logic_code1 logic_code2 logic_code3 logic_code4 logic_code5 logic_code6 logic_code7 logic_code8
++ logic_reset_m logic_integrate logic_strobe logic_probe logic_run logic_decision logic_clock_ok vdd vss vmid
+
+* mode and supplies
+xgood tune vddd sel run vddd_good vdd_good vdd vss supply_good
+
+* lines from the logic, held low while vddd is absent
+xup_code0 logic_code0 vddd_good loop0 vddd vdd vss levelup
+xup_code1 logic_code1 vddd_good loop1 vddd vdd vss levelup
+xup_code2 logic_code2 vddd_good loop2 vddd vdd vss levelup
+xup_code3 logic_code3 vddd_good loop3 vddd vdd vss levelup
+xup_code4 logic_code4 vddd_good loop4 vddd vdd vss levelup
+xup_code5 logic_code5 vddd_good loop5 vddd vdd vss levelup
+xup_code6 logic_code6 vddd_good loop6 vddd vdd vss levelup
+xup_code7 logic_code7 vddd_good loop7 vddd vdd vss levelup
+xup_code8 logic_code8 vddd_good loop8 vddd vdd vss levelup
+xup_reset_m logic_reset_m vddd_good reset_up vddd vdd vss levelup
+xup_integrate logic_integrate vddd_good integrate_up vddd vdd vss levelup
+xup_strobe logic_strobe vddd_good strobe vddd vdd vss levelup
+xup_probe logic_probe vddd_good probe vddd vdd vss levelup
+
+* master phases, held in reset while the loop is idle
+* C_m, the memory gate and the comparator's sampling nodes stay driven in manual mode; reset
+* passes an inverter and a nand, integrate a nand and an inverter, so their edges keep the
+* levelups' skew
+xrsti_n reset_upb reset_up vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsti_p reset_upb reset_up vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrstn_a reset_m reset_upb rstns vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrstn_b rstns run vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrstp_a reset_m reset_upb vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrstp_b reset_m run vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xintn_a integrate_n integrate_up intns vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xintn_b intns run vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xintp_a integrate_n integrate_up vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xintp_b integrate_n run vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xinti_n integrate integrate_n vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinti_p integrate integrate_n vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* lines to the logic
+xdown_run run logic_run vddd vdd vss leveldown
+xdown_decision decision logic_decision vddd vdd vss leveldown
+xdown_clock_ok clock_ok logic_clock_ok vddd vdd vss leveldown
+
+* code selector
+xmux f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8 loop0 loop1 loop2 loop3 loop4 loop5 loop6 loop7 loop8 sel
++ dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 vdd vss codemux
 
 * bias distributor
-xbias iref f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8 qc0 qc1 qc2 qc3 qc4
-+ if0a if0b iq ix0 is1 is2 is3 vdd vss bias
+xbias iref dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 qc0 qc1 qc2 qc3 qc4 probe
++ if0a if0b iq ix0 is1 is2 is3 if0m im vdd vss bias
 
+* master: a third cccdba whose buffer w2 drives its own n terminal, as X3 drives X2,
+* while tune_master holds z on the reference step and integrates the z current on C_m
+xmcore mp mn mz mw1 mn vmid vmid if0m vdd vss vmid cccdba
+xmaster mz mz vout vlow vhigh reset_m integrate im vdd vss tune_master
+xcompare vout vlow vhigh reset_m strobe decision vdd vss tune_comparator
+
+* estimated wire loads
+xw_if0m if0m vss cparasitic c=20f
+xw_im im vss cparasitic c=20f
+xw_mz mz vss cparasitic c=20f
+xw_mn mn vss cparasitic c=10f
+xw_mp mp vss cparasitic c=5f
+xw_mw1 mw1 vss cparasitic c=5f
+xw_vout vout vss cparasitic c=20f
+xw_vlow vlow vss cparasitic c=10f
+xw_vhigh vhigh vss cparasitic c=10f
+xw_decision decision vss cparasitic c=10f
+xw_sel sel vss cparasitic c=20f
+xw_probe probe vss cparasitic c=10f
+xw_reset_m reset_m vss cparasitic c=20f
+xw_integrate integrate vss cparasitic c=20f
+xw_strobe strobe vss cparasitic c=10f
+xw_dac0 dac0 vss cparasitic c=10f
+xw_dac1 dac1 vss cparasitic c=10f
+xw_dac2 dac2 vss cparasitic c=10f
+xw_dac3 dac3 vss cparasitic c=10f
+xw_dac4 dac4 vss cparasitic c=10f
+xw_dac5 dac5 vss cparasitic c=10f
+xw_dac6 dac6 vss cparasitic c=10f
+xw_dac7 dac7 vss cparasitic c=10f
+xw_dac8 dac8 vss cparasitic c=10f
+.ends dietune_loop
+
+.subckt dietune iin ilp ibp ihp ibs iap iref f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8
++ qc0 qc1 qc2 qc3 qc4 vdd vss vmid vddd clk tune
++ logic_code0 logic_code1 logic_code2 logic_code3 logic_code4 logic_code5 logic_code6 logic_code7 logic_code8
++ logic_reset_m logic_integrate logic_strobe logic_probe logic_run logic_decision logic_clock_ok
+
+* bias distributor and the loop
+xclock clk clock_ok vdd vss clock_detect
+xloop iref f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8
++ qc0 qc1 qc2 qc3 qc4 if0a if0b iq ix0 is1 is2 is3 vddd clock_ok tune
++ logic_code0 logic_code1 logic_code2 logic_code3 logic_code4 logic_code5 logic_code6 logic_code7 logic_code8 logic_reset_m logic_integrate logic_strobe logic_probe logic_run logic_decision logic_clock_ok vdd vss vmid dietune_loop
 * input copier, n0 takes the input
 x0 iin n3 hpin bsin apin ix0 vdd vss vmid cccda_input
 

@@ -13,7 +13,10 @@ HIGHEST_Q_CODE = 31
 
 # the bias distributor's code switches and code inverters sit in triode by design, so the
 # headroom figure leaves them out (names as in the bias cell)
-TRIODE_DEVICES = re.compile(r"\.xbias\.x(fs\w*|qs\w*|sa|sb|if\w*|iq\w*)\.nsg13_hv_[np]mos$")
+TRIODE_DEVICES = re.compile(r"\.xbias\.x(fs\w*|qs\w*|sa|sb|sm|if\w*|iq\w*|ip\w*|pl\w*|ph\w*)\.nsg13_hv_[np]mos$")
+# the loop's switches, logic and comparator are judged by their own block benches, so the
+# filter's headroom reads the bias distributor alone of the loop
+LOOP_DEVICES = re.compile(r"\.xloop\.(?!xbias\.)")
 
 
 class Readings:
@@ -75,7 +78,8 @@ def highest_code_at_most(f0_of, limit, guess, codes=trim.CODES):
 
 def smallest_margin(margins):
     """Smallest VDS - Vdsat in mV over the devices meant to be saturated, and its device."""
-    kept = [(value, name) for name, value in margins.items() if not TRIODE_DEVICES.search(name)]
+    kept = [(value, name) for name, value in margins.items()
+            if not TRIODE_DEVICES.search(name) and not LOOP_DEVICES.search(name)]
     if not kept:
         raise measure.MeasurementError("no saturated device among the margins")
     value, name = min(kept)

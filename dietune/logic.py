@@ -80,11 +80,18 @@ def bench(folder):
 
 
 def model_line(image):
-    return f'.model {COSIM_MODEL} d_cosim simulation="ivlng" sim_args=["{Path(image).resolve()}"]\n'
+    """The d_cosim model line. ngspice lowercases the netlist, quoted strings too, so a full path
+    with a capital in it names no file; the image is named by its file name alone, which ngspice
+    opens from the run folder where it starts."""
+    name = Path(image).name
+    if name != name.lower():
+        raise LogicError(f"the image {name} has a capital, which ngspice would lowercase")
+    return f'.model {COSIM_MODEL} d_cosim simulation="ivlng" sim_args=["{name}"]\n'
 
 
 def compile_cosim(folder):
-    """Compiles the d_cosim image into folder and writes the .model line that names it.
+    """Compiles the d_cosim image into folder and writes the .model line that names it; ngspice
+    must start in folder.
 
     Returns the path of the model file, for a deck to .include beside benches/tune_logic.spice.
     """

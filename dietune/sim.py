@@ -11,6 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 OUTPUT_SOURCES = {"lp": "vlp", "bp": "vbp", "hp": "vhp", "bs": "vbs", "ap": "vap"}
 
 
+# a d_cosim image that Icarus could not open leaves the logic out with no more than warnings,
+# and its outputs hold at 0
+COSIM_MISSING = r"unable to open input file|mismatched XSPICE/co-simulator"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -29,29 +34,43 @@ class Filter:
         # offset of the mid-rail from vdd/2, in V, for the mid-rail tolerance only
         self.midshift = 0.0
 
-    def deck(self, title, f0code, qcode, body):
+    def deck(self, title, f0code, qcode, body, powered=1, ramp=1e-9, tcode=1e-9):
+        # KLU halves the operating point of the whole IP, but it breaks .noise, so a noise run
+        # keeps the default solver
+        solver = [] if re.search(r"(?m)^\s*noise\s", body) else [".options klu"]
         return "\n".join([
             f"* {title}",
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {ROOT / 'cells' / 'dietune.spice'}",
-            f".param f0code={f0code} qcode={qcode} powered=1 ramp=1n tcode=1n midshift={self.midshift:g}",
+            f".param f0code={f0code} qcode={qcode} powered={powered:g} ramp={ramp:.6g} tcode={tcode:.6g} "
+            f"midshift={self.midshift:g}",
             f".include {ROOT / 'benches' / 'fixture.spice'}",
+            *solver,
             body,
             ".end",
             "",
         ])
 
-    def run(self, name, text):
+    def run(self, name, text, timeout=1800, cosim_lag=None):
+        """Run a deck and return its log. With cosim_lag (s), the logic's time reversals of
+        up to that size are kept as self.cosim_lag and do not void the run."""
         self.runs += 1
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(text)
         result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
-                                capture_output=True, text=True, timeout=1800)
+                                capture_output=True, text=True, timeout=timeout)
         output = log.read_text(errors="replace") if log.exists() else ""
+        checked = output
+        if cosim_lag is not None:
+            checked, lags = cosim_reversals(output)
+            self.cosim_lag = max(lags, default=0.0)
+            if self.cosim_lag > cosim_lag:
+                raise SimulationError(f"ngspice on {deck}: the logic ran {1e9 * self.cosim_lag:.3g} ns "
+                                      f"ahead of the circuit, {1e9 * cosim_lag:.3g} ns allowed")
         failed = re.search(r"(?im)^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|"
-                           r"singular matrix|no convergence", output)
+                           r"no convergence|" + COSIM_MISSING, checked) or unrecovered_singular(checked)
         if result.returncode != 0 or failed:
             raise SimulationError(f"ngspice failed on {deck}: {failed.group(0) if failed else result.returncode}")
         return output
@@ -158,6 +177,32 @@ class Filter:
         if missing:
             raise SimulationError(f"{len(missing)} devices gave no margin, {sorted(missing)[0]} among them")
         return margins
+
+
+REVERSAL = re.compile(r"(?m)^Error: time reversal \(([-+.0-9eE]+)->([-+.0-9eE]+)\) in Icarus Shim VPI!\s*$")
+
+
+def cosim_reversals(log):
+    """The log without the Icarus shim's time reversals, and the size of each (s).
+
+    When the circuit rejects a time step after the logic has run to its end, the logic cannot
+    step back and reports the reversal; it has then seen its inputs that much late."""
+    lags = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(log)]
+    return REVERSAL.sub("", log), lags
+
+
+def unrecovered_singular(log):
+    """A singular matrix that the operating point's gmin or source stepping did not get past.
+
+    KLU reports a singular matrix at the first Newton step where a long stack of weakly
+    biased devices starts from zero; the stepping that follows settles it. A warning voids
+    the run unless a stepping completes before the analysis goes on without it.""" 
+    for warning in re.finditer(r"(?i)singular matrix", log):
+        outcome = re.search(r"(?i)stepping completed|transient op started|"
+                            r"no\. of data rows|aborted|too small", log[warning.end():])
+        if not outcome or "completed" not in outcome.group(0).lower():
+            return warning
+    return None
 
 
 def printed(log, name):

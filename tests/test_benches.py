@@ -39,6 +39,14 @@ def test_code_switches_are_left_out_of_the_margin():
     assert device == "n.xdut.x3.xsink_p.nsg13_hv_nmos"
 
 
+def test_the_loop_is_left_out_of_the_margin_but_its_bias_distributor_is_kept():
+    margins = {"n.xdut.xloop.xmaster.xsts.nsg13_hv_nmos": -0.9, "n.xdut.xloop.xbias.xpf.nsg13_hv_pmos": 0.12,
+               "n.xdut.xloop.xbias.xpl2.nsg13_hv_pmos": -0.3, "n.xdut.x2.xfeed_w.nsg13_hv_pmos": 0.15}
+    margin, device = benches.smallest_margin(margins)
+    assert device == "n.xdut.xloop.xbias.xpf.nsg13_hv_pmos"
+    assert margin == pytest.approx(120)
+
+
 def test_no_saturated_device_fails():
     with pytest.raises(measure.MeasurementError):
         benches.smallest_margin({"n.xdut.xbias.xfs3.nsg13_hv_pmos": 0.001})

@@ -35,10 +35,16 @@ def test_bench_fails_when_the_testbench_stops_early(monkeypatch, tmp_path):
         logic.bench(tmp_path)
 
 
-def test_model_line_names_the_image_by_its_full_path(tmp_path):
-    line = logic.model_line(tmp_path / "tune_logic.vvp")
+def test_model_line_names_the_image_in_the_run_folder(tmp_path):
+    # ngspice lowercases the whole netlist, so a path with a capital would name no file
+    line = logic.model_line(tmp_path / "Run" / "tune_logic.vvp")
     assert line.startswith(".model tune_logic_core d_cosim simulation=\"ivlng\"")
-    assert f'sim_args=["{tmp_path.resolve() / "tune_logic.vvp"}"]' in line
+    assert 'sim_args=["tune_logic.vvp"]' in line
+
+
+def test_model_line_refuses_an_image_name_with_a_capital(tmp_path):
+    with pytest.raises(logic.LogicError, match="capital"):
+        logic.model_line(tmp_path / "Tune.vvp")
 
 
 SLACKS = """run_time_s = 120

@@ -76,3 +76,39 @@ def test_a_window_of_broken_periods_fails():
         tune.largest_tone(time, np.zeros_like(time), 0.5e6, 3.3e-6)
     with pytest.raises(MeasurementError):
         tune.largest_tone(time, np.zeros_like(time), 0.5e6, 10e-6)
+
+
+def pwl_points(line):
+    values = [float(value) for value in line.split("= [")[1].split("]")[0].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def level_at(line, time):
+    times, levels = pwl_points(line)
+    return float(np.interp(time, times, levels))
+
+
+@pytest.mark.parametrize("code", [87, 422])
+def test_frame_lines_follow_the_frame(code):
+    lines = {line.split("[")[0].split("_", 1)[1]: line for line in tune.frame_lines(code, SUPPLY, 4e-6)}
+    for bit in range(tune.CODE_BITS):
+        assert level_at(lines[f"code{bit}"], 3e-6) == SUPPLY * ((code >> bit) & 1)
+    step = tune.CLOCK_PERIOD
+    for frame in range(4):
+        start = frame * tune.FRAME
+        assert level_at(lines["reset_m"], start + 5.5 * step) == SUPPLY
+        assert level_at(lines["reset_m"], start + 6.5 * step) == 0
+        assert level_at(lines["integrate"], start + 5.5 * step) == 0
+        assert level_at(lines["integrate"], start + 6.5 * step) == SUPPLY
+        assert level_at(lines["integrate"], start + 13.5 * step) == SUPPLY
+        assert level_at(lines["integrate"], start + 14.5 * step) == 0
+        assert level_at(lines["strobe"], start + 14.5 * step) == SUPPLY
+        assert level_at(lines["strobe"], start + 15.5 * step) == 0
+        assert level_at(lines["probe"], start + 8 * step) == SUPPLY * (frame % 2)
+
+
+def test_clock_line_runs_at_16_mhz():
+    times, levels = pwl_points(tune.clock_line(SUPPLY, 1e-6))
+    rises = times[1:][(np.diff(levels) > 0)]
+    assert len(rises) == 16
+    assert np.allclose(np.diff(rises), tune.CLOCK_PERIOD)
