@@ -23,6 +23,21 @@ def bit(param, k):
     return f"(floor({param}/{2 ** k})-2*floor({param}/{2 ** (k + 1)}))"
 
 
+def code_pins(ramped):
+    """Code pins through 1 kohm; a ramped pin starts at powered times its level and takes its level at tcode."""
+    lines = []
+    for name, width, param in CODES:
+        for k in range(width):
+            level = f"{{vdd*{bit(param, k)}}}"
+            if ramped:
+                start = f"{{powered*vdd*{bit(param, k)}}}"
+                lines.append(f"v{name}{k} d{name}{k} 0 pwl(0 {start} {{tcode}} {start} {{tcode+1n}} {level})")
+            else:
+                lines.append(f"v{name}{k} d{name}{k} 0 {level}")
+            lines.append(f"r{name}{k} d{name}{k} {name}{k} 1k")
+    return lines
+
+
 def fixture():
     lines = [
         "* dietune bench fixture: supply, mid-rail, reference, code pins and output loads",
@@ -44,12 +59,7 @@ def fixture():
         "",
         "* code pins through 1 kohm, 1 ns edges at tcode",
     ]
-    for name, width, param in CODES:
-        for k in range(width):
-            level = f"{{vdd*{bit(param, k)}}}"
-            start = f"{{powered*vdd*{bit(param, k)}}}"
-            lines.append(f"v{name}{k} d{name}{k} 0 pwl(0 {start} {{tcode}} {start} {{tcode+1n}} {level})")
-            lines.append(f"r{name}{k} d{name}{k} {name}{k} 1k")
+    lines += code_pins(ramped=True)
     lines += [
         "",
         "* next stage of each output, a class-AB current input (the summer's input loop) on a",
@@ -135,10 +145,7 @@ def loop_fixture():
         "",
         "* code pins, held at their levels; tune mode takes the loop's code",
     ]
-    for name, width, param in CODES:
-        for k in range(width):
-            lines.append(f"v{name}{k} d{name}{k} 0 {{vdd*{bit(param, k)}}}")
-            lines.append(f"r{name}{k} d{name}{k} {name}{k} 1k")
+    lines += code_pins(ramped=False)
     lines += ["", "* the filter's bias inputs, each the stacked diodes of a cell's ib pin"]
     for name in LOOP_LOADS:
         lines += [f"xload_{name}a {name} {name} {name}_s 0 sg13_hv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=104u pd=83u",

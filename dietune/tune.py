@@ -172,12 +172,11 @@ class Loop:
             f".param f0code={trim.NOMINAL_F0_CODE} qcode={trim.NOMINAL_Q_CODE} powered=1 ramp=1n tcode=1n "
             f"tclock={CLOCK_PERIOD:.6g} ttune={TUNE_RISE:.6g} trst={RESET_RELEASE:.6g}",
             f".include {ROOT / 'benches' / 'fixture_loop.spice'}",
-            # the step control's charge floor at 1 pC: at 10 fC it held every edge of the level
+            # the step control's charge floor at 100 fC: at 10 fC it held every edge of the level
             # shifters, the phase gates and the latch to steps of 2 to 60 ps, 1,480 points a
             # frame. ngspice integrates charge, so the charge that a switch leaves is kept
-            # either way; the search, the lock time and the master's output at the end of an
-            # integration (within 8 uV of 0.5 V) agree with the floor at 10 fC
-            ".options klu chgtol=1e-12",
+            # either way. At 1 pC the step failed at ff_cold
+            ".options klu chgtol=1e-13",
             body,
             ".end",
             "",

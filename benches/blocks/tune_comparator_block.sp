@@ -1,14 +1,14 @@
-dietune f0-loop comparator, offset after auto-zero, resolution, decision delay, kickback, supply and loop phase margins
+dietune f0-loop comparator, offset after auto-zero, resolution, decision delay, kickback, supply, loop phase margins and start-up
 
 * frame of 16 clock cycles: reset_m for k = 0 to 5, integrate for k = 6 to 13, strobe for k = 14
 .param tframe=1u treset=375n tint=875n tstrobe=937.5n
 * input levels and the overdrives of two frames
-.param vlowoff=-0.25 vbuffer=0.02 vstep=0.5 od1=0 od2=0 acmode=0
+.param vlowoff=-0.25 vbuffer=0.02 vstep=0.5 od1=0 od2=0 acmode=0 startmode=0 tramp=10u
 .param vreset={vdd/2+vlowoff+vbuffer}
 .csparam halfvdd={vdd/2} halfvddd={vddd/2}
 
 * supplies
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 {vdd*(1-startmode)} {tramp} {vdd})
 vidd vdd vdd_dut 0
 vddd vddd 0 {vddd}
 
@@ -237,6 +237,15 @@ echo "pm1_deg = $&pm1_deg"
 echo "loop2_dc_db = $&loop2_dc_db"
 echo "ugf2_mhz = $&ugf2_mhz"
 echo "pm2_deg = $&pm2_deg"
+
+* start-up of the self-biased reference from a 10 us supply ramp, frames running
+alterparam acmode=0
+alterparam startmode=1
+reset
+tran 10n 22u
+meas tran idd_start avg i(vidd) from=21u to=22u
+let startup_idd_ratio = idd_start/$idd
+echo "startup_idd_ratio = $&startup_idd_ratio"
 .endc
 
 .end
