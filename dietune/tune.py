@@ -45,7 +45,10 @@ def lock_figures(time, bits, locked, supply, hold=HOLD_AFTER_LOCK):
     values, settled = codes(bits, supply)
     flag = np.asarray(locked, dtype=float) > 0.5 * supply
     if not flag.any():
-        raise MeasurementError("locked was never asserted")
+        late = settled & (time >= time[-1] - hold)
+        moves = values[late]
+        span = f"; codes {moves.min()} to {moves.max()} over its last {1e6 * hold:.0f} us" if moves.size else ""
+        raise MeasurementError(f"locked was never asserted in {1e6 * time[-1]:.1f} us{span}")
     first = int(np.argmax(flag))
     if time[-1] - time[first] < hold:
         raise MeasurementError(f"the record ends {1e6 * (time[-1] - time[first]):.1f} us after lock, "

@@ -295,3 +295,88 @@ Findings 1 and 4 of the review above were answered by one change of X1 and the Q
      - low
      - the damping floor shrinks the limit cycle from 0.6 uA to 0.25 uA peak, at 92 kHz; it does not remove it
      - open: large_step_code0 in the pending list
+
+Review of the self-calibrating f0 loop
+--------------------------------------
+
+The plan of the loop was reviewed once before the loop was built, from the requirements and the plan, by hand. Five faults were found and fixed in the plan before the blocks were designed. The state column gives the figures of the built loop. "Tune bench at the four corners" is ``signoff sim signoff/dietune.toml tune --corner tt,ss_cold,ss_hot,ff_cold``, "block benches" is ``signoff sim signoff/dietune.toml tune_master_block tune_comparator_block levelshift_block codemux_block detectors_block bias_block --schematic --corner tt,ss_cold,ss_hot,ff_cold`` (schematic supports, the master's core extracted), and the loop benches run on the schematic with the extracted core in all three CCCDBA instances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 26
+
+   * - #
+     - case worked
+     - severity
+     - fix
+     - state
+   * - 17
+     - Swapping the comparator's inputs turns its offset into a dead zone of 2.4 to 3.6% of f0 against a replica terminal's 61 to 92 mV
+     - high
+     - an integrating master with a full scale near 0.5 V, and a comparator whose preamplifier is auto-zeroed on its input capacitors at each frame (correlated double sampling of the master's output against its two reference taps)
+     - full scale 487 to 586 mV over the corners; offset after auto-zero -0.03 to +0.09 mV over the corners (block benches) and -0.03 to +0.22 mV over eight mismatch samples at tt (``signoff sim signoff/dietune.toml tune_comparator_block --schematic --corner tt --samples 8``), 0.045% of the full scale against 0.3% in the budget
+   * - 18
+     - A one-code dead band toggles the code when the master reads the filter's own code
+     - high
+     - a half-LSB probe into the master only, in and out on alternate frames; the code moves only when both readings agree
+     - probe step 1.02 to 1.03 LSB over the corners (bias block bench); code span 0 after lock at tt and ss_cold and 1 at ff_cold, but at ss_hot the code wanders between 126 and 128 and locked is never asserted (tune bench at the four corners): open, autotune_f0 and autotune_stability in the pending list
+   * - 19
+     - The auto-mode budget did not close: mismatch, the source's 1 pF and lossy integration were left out
+     - high
+     - rounding to the nearest code, the master's z cascoded, mismatch judged on its own over eight samples
+     - z output resistance 90 to 129 Mohm, lossy error 0.035 to 0.051% (block benches); f0 error at the balance code 0.19% at tt without mismatch, and 0.20 to 3.09% over eight samples (``signoff sim signoff/dietune.toml tune_balance --corner tt``): the mismatch row is missed and listed as autotune_f0_mismatch
+   * - 20
+     - Mode and supply changes left the code and the locked flag wrong
+     - medium
+     - tune is a vdd-level pin, the selector's select and the master's reset live in the vdd domain, the logic is held in reset while tune is low or a supply is not good, locked needs readings of both signs away from codes 0 and 511, and a missing-clock detector clears it
+     - the logic's self-checking bench passes every mode case (logic bench, 0 failures, 0 unknown outputs after reset); vddd on at 0.87 to 0.92 V with 93 to 109 mV of hysteresis, clock lost after 1.0 to 2.0 us (block benches); after a power-up with vddd at 0 the DAC takes the pins' code at tt, ss_cold and ff_cold (tune bench at the four corners; ss_hot stopped before it)
+   * - 21
+     - The reset-to-lock bench would not fit CI
+     - medium
+     - search by successive approximation at about 1 us a decision, rows with the logic acting at the four corners without mismatch, mismatch by short transients of the master without the logic
+     - open: the search locks at 18.4 us at tt, and the bench takes 42 to 57 minutes of CPU a corner with eight runs on the machine (tune bench at the four corners), after the step control's charge floor was raised to 100 fC; tune_bench_cpu in the pending list
+
+Review of the first release
+---------------------------
+
+The netlists, the benches, the layout script, the records and the datasheet of the first release were read, and its sign-off run was repeated on a clean clone. Six findings were reported. The state column names the run that settled each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 26
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - state
+   * - 1
+     - X1's output compliance was measured nowhere: the copies that lose VDS at vmid +-0.5 V were never read, and a DC input leaves the band-pass and high-pass outputs without signal
+     - medium
+     - cccda_block reads every copy with +-10 uA in p; the tone_compliance bench drives a 10 uA tone at f0 (band-pass) and at 4 f0 (high-pass) with the pin offset by +-0.5 V
+     - xzbottom4 is 11.5 mV out of saturation at ss_hot with -10 uA in p (cccda_block, schematic); the tones change by at most 0.12% (tone_compliance, tt and ss_hot, extracted core); listed as x1_copy_compliance
+   * - 2
+     - A summer sits out of saturation at a crossing, and nothing listed it
+     - medium
+     - the crossing record keeps the limiting device's name with each margin
+     - xtopcasc of the summer, -22.8 mV at ff_hot_3v0 with +30 uA in (summer_block, schematic); listed as crossing_summer
+   * - 3
+     - The CCCDBA's matched groups were broken into small diffusion islands
+     - medium
+     - every dummy takes its neighbour's outer diffusion net with its gate off, every island is bounded by dummies, and diode fingers share their drains as the copies do; the layout picture drawn again
+     - SIGNOFF PASS of ``signoff run signoff/cccdba.toml`` (DRC, LVS, extraction), p-to-z error 5.35% at tt against 12%
+   * - 4
+     - The model's spread record gives X2 and X3 one mismatch draw
+     - low
+     - not built: fitting each instance at each sample
+     - open: model_spread_instances in the pending list
+   * - 5
+     - The error budget took the CCCDBA's lag from a schematic crossing run while it said that every figure came from the extracted core
+     - low
+     - the budget names the netlist of each figure
+     - closed in the error budget's text
+   * - 6
+     - The datasheet lacked the supply rejection and the mid-rail tolerance
+     - medium
+     - supply_rejection and midrail benches of ``signoff sim benches/datasheet.toml``
+     - stated in the datasheet with their runs: at most 2903 nA/V at f0 and 3738 nA/V at 4 f0 (all-pass), and the rows hold for vmid within -150 and +100 mV of vdd/2 at ss_hot

@@ -61,6 +61,13 @@ def test_lock_never_asserted_or_too_short_fails():
         tune.lock_figures(time, bits, locked, SUPPLY)
 
 
+def test_a_loop_that_never_locks_reports_where_its_code_wandered():
+    sequence = [256, 128] + [126, 127, 128, 127] * 10
+    time, bits, locked = record(sequence, 99)
+    with pytest.raises(MeasurementError, match="codes 126 to 128 over its last 20 us"):
+        tune.lock_figures(time, bits, locked, SUPPLY)
+
+
 @pytest.mark.parametrize("first, second", [(3e-9, 5e-9), (5e-9, 3e-9)])
 def test_largest_tone_finds_the_larger_of_two(first, second):
     time = np.arange(0, 8e-6, 1e-9)

@@ -26,7 +26,52 @@ The circuit is the two-CCCDBA, two-CCCDA, two-grounded-capacitor biquad of Tsuku
 | X1 | cccda | p1 on z1, so the current it draws (I_d = V1/R_p1) is the damping; five +I_d copies to ibp, the high-pass and band-stop summers and twice the all-pass summer; n1 and zp1 tied to vmid |
 | X2 | cccdba | n2 from X3.w2, z2 on C2, w1 to X3.p, p2 and w2 open |
 
-dietune has no logic: the codes are static pins and the trim is a procedure that the system runs (read f0 at the nominal code, estimate the code from the square-root law, step one code at a time to the code nearest 1.0 MHz). No logic bench or flow is built.
+dietune has two modes. In manual mode the f0 and Q codes are static pins and the trim is a procedure that the system runs (read f0 at the nominal code, estimate the code from the square-root law, step one code at a time to the code nearest 1.0 MHz). In tune mode (the tune pin high, with vddd and the 16 MHz reference clock present) a self-calibrating loop sets the f0 code and the Q code stays on its pins.
+
+## Self-calibrating f0 loop
+
+In tune mode the f0 code comes from a loop that locks f0 to the receiver's 16 MHz reference clock, so no trim is needed. A master, a third instance of the drawn CCCDBA fed by its own output of the f0 DAC, holds its z terminal on a reference step V_s and integrates the z current on one cap_cmim plate C_m of the integrators' shape for eight clock periods, T = 500 ns. The master's voltage V(T) = V_s T / (R C_m) is held against the full scale m V_s by a clocked comparator, and the logic moves the code until R C_m = T/m, which sets f0 = m C_m / (2 pi C T) from a ratio of cap_cmim plates and the clock. The temperature coefficient of mobility drops out. A probe current of half an f0 LSB goes into the master only, in and out on alternate frames, so that the logic compares the master at c - 1/2 and c + 1/2 while the filter stays at code c: the code moves only when both readings agree, and so it rounds to the nearest code and never toggles once locked.
+
+```
+             vdd domain                                               vddd domain (1.2 V)
+  f0c0..8 ------------------------+
+                                  v
+  [bias] f0 DAC --if0a, if0b--> X2, X3       [codemux] <--- loop0..8 --[levelup]x9--- code0..8
+     |  ^                                       | sel                                      ^
+     |  +----- dac0..8 ------------------------+                                          |
+     +--if0m (+- probe)--> [cccdba master] z --> [tune_master] C_m, step, memory           |
+                                                   | vout, vlow, vhigh                     |
+                                                   v                                       |
+                                            [tune_comparator] --decision--[leveldown]--> [tune.sv]
+                                                   ^                                       |  ^
+               reset_m, integrate, strobe, probe --+------------------[levelup]x4---------+  |
+  tune --> [supply_good] --> sel, run --[leveldown]---------------------------------------->+  |
+  clk --> [clock_detect] --> clock_ok --[leveldown]----------------------------------------->+  |
+  clk, rst_n --------------------------------------------------------------------------------+
+```
+
+| block | cell | contents |
+|---|---|---|
+| master core | cccdba | a third instance of the drawn core (extracted in every bench), its buffer w2 driving its own n terminal as X3 drives X2 |
+| master support | tune_master | rppd reference string with the step, the baseline and the comparator's two reference taps; a two-stage amplifier that holds z on the step through a cascode; C_m; an offset memory that samples the baseline current during reset; three matched followers to the comparator |
+| comparator | tune_comparator | auto-zeroed, correlated double sampling preamplifier on cap_cmim input capacitors, a second stage and a clocked latch |
+| level shifters | levelup, leveldown | one bit from vddd to vdd (held low while vddd is absent) and from vdd to vddd |
+| code selector | codemux | the pins' code in manual mode, the loop's code in tune mode; select from the vdd domain |
+| supply detectors | supply_good | vddd-good and vdd-good; tune, sel and run from them |
+| missing-clock detector | clock_detect | clock_ok falls 1 to 2 us after the clock stops |
+| bias distributor | bias | a third f0 output (if0m) drawn as the two integrator outputs, with the half-LSB probe, and a fixed current for the master's support (im) |
+| logic | rtl/tune.sv | 16-clock frames (reset, integrate, strobe), search by successive approximation from code 256, then tracking one code at a time with the probe, lock after eight consistent pairs away from codes 0 and 511 |
+
+| pin | direction | description |
+|---|---|---|
+| vddd | supply | 1.2 V for the logic, 1.08 to 1.32 V |
+| clk | input | reference clock, 16 MHz, 1.2 V CMOS |
+| tune | input | 1 selects the loop's code, 0 the code pins; a vdd-level static pin |
+| rst_n | input | resets the logic, which then searches again; 1.2 V |
+| locked | output | the code has held with decisions of both signs over the lock window; 1.2 V |
+| code0 to code8 | output | the code that drives the DAC in tune mode; 1.2 V |
+
+The logic is rtl/tune.sv with its two synchronisers (rtl/tune_sync.sv); rtl/tune_cosim.sv wraps it in one input and one output vector for d_cosim, and benches/tune_logic.spice bridges it into ngspice. Its self-checking bench (rtl/tune_tb.sv) and reset test (rtl/tune_reset_tb.sv) run in Icarus, and `python3 -m dietune.logic flow` takes it through the kit's stock OpenROAD flow (flow/).
 
 ## Results
 
@@ -57,6 +102,29 @@ Every figure below is from `signoff run signoff/dietune.toml` as `make test` run
 | stretch: f0 drift, 0 to 70 C | 10% | 12.8% | ff_cold | missed |
 
 The untrimmed f0 at the nominal codes runs from 811 kHz (ss_hot) to 1188 kHz (ff_cold), and the trim picks codes 66 (ff_cold) to 122 (ss_hot) and lands within 0.18% of 1.0 MHz (same run). The highest Q that the codes allow (f0 code 0, Q code 0) is 7.5 to 8.4. At f0 code 511 and Q code 31 the smallest VDS - Vdsat is +96 mV (ss_hot, in X2's buffer feed) to +161 mV (tt), against an aim of +100 mV (listed as x1_headroom); X1's own smallest margin there is +109 mV. Every row that is not met, and every part of the specification not yet built, stands in `signoff/pending` with its reason.
+
+### Tune mode
+
+The loop's rows run at the four corners without mismatch, the logic acting by d_cosim (`signoff sim signoff/dietune.toml tune --corner tt,ss_cold,ss_hot,ff_cold`, schematic with the extracted core in all three CCCDBA instances), except the mismatch row, which runs the master at forced codes over eight fixed-seed samples at tt (`signoff sim signoff/dietune.toml tune_balance --corner tt`), and the logic's rows (`signoff sim signoff/dietune.toml logic flow`).
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | state |
+|---|---|---|---|---|---|---|
+| f0 at the code held once locked, from 1.0 MHz | 3% | 0.19% (code 91) | 0.71% (code 103) | never locked | 0.17% (code 68) | missed at ss_hot |
+| code span from lock to the end of the run | 1 | 0 | 0 | never locked | 1 | missed at ss_hot |
+| f0 at the master's balance code, 8 mismatch samples | 3% | 0.20 to 3.09% | | | | missed |
+| failed checks of the logic's bench, unknown outputs after reset | 0, 0 | 0, 0 | | | | met |
+| routing, DRC and antenna violations of the logic | 0 | 0 | | | | met |
+| worst setup and hold slack, slow and fast views with a 5% derate | 0 ns or more | 9.497 ns, 0.131 ns | | | | met |
+
+| aim | goal | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| lock time | 30 us | 18.4 us | 24.4 us | none in 60 us | 37.4 us |
+| largest clock-related tone at any output, tune mode, no input | 10 nA | 0.21 nA | 0.20 nA | not run | 0.21 nA |
+| supply in tune mode | 1.3 mA at tt | 1422 uA | 1475 uA | not run | 1256 uA |
+| code at the DAC after a power-up with vddd at 0, against the pins | equal | equal | equal | not run | equal |
+| CPU time of the tune bench a corner | 5 to 8 min | 42 min | 45 min | stopped at the lock | 57 min |
+
+At ss_hot the loop never asserted locked within the bench's 60 us: the search ended at code 128 and tracking then wandered between 126 and 128. At ff_cold it wandered between 67 and 68 before locking. A move needs the readings at the code minus and plus half an LSB to agree, so the wander implies that the master's reading at a half code moves by up to about one LSB from frame to frame; its source is not yet found. The master matches the two integrators no better than they match each other, so the mismatch row misses at one sample of eight (3.09%). These rows stand in the pending list with their attempts. The tune bench's CPU time was measured with eight runs on the 8-core machine; the lock alone takes 32 to 48 minutes of it.
 
 Three planted faults are patches applied by `signoff run` to a copy of the project, each saying in its first lines that it is a deliberate test bug: `tests/faults/dac_bit7_copy.patch` (a wrong copy in the f0 DAC, caught by the dac_monotonic row), `tests/faults/bias_if0b_fingers.patch` (the f0 output mirror that feeds X3 drawn with 12 fingers of 16, which the bias cell's block bench does not read, so the fitted model's f0 parts from the transistors' and the model_f0 row fails) and `tests/faults/well_tap_span.patch` (n-well taps in long PMOS groups spaced too far apart for the latch-up distance, caught by DRC).
 
@@ -96,7 +164,7 @@ make          # every bench at the typical corner, with its table (build/typical
 make test     # pytest, then signoff run on each configuration in signoff/, then the pending list
 ```
 
-`make blocks` runs the block benches (CCCDBA, CCCDA, input copier, summing mirror, bias distributor) at every corner, and `make gmid` writes the gm/ID tables of the sg13_hv devices under build/gmid. `make crossings`, `make mismatch` and `make budget` write the records of the same names in doc/; they run outside CI, for 15 to 30 minutes each on 8 cores. `.ci/run` installs what the run needs and calls `make test`.
+`make blocks` runs the block benches (CCCDBA, CCCDA, input copier, summing mirror, bias distributor, and the loop's master, comparator, level shifters, code selector and detectors) at every corner, and `make gmid` writes the gm/ID tables of the sg13_hv devices under build/gmid. `make crossings`, `make mismatch` and `make budget` write the records of the same names in doc/; they run outside CI, for 15 to 30 minutes each on 8 cores. `.ci/run` installs what the run needs and calls `make test`.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice 45, OpenVAF and the IHP SG13G2 kit under `PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -104,9 +172,11 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 
 | folder | contents |
 |---|---|
-| cells | one hand-written SPICE subcircuit a block (cccdba, cccda, cccda_input, summer, bias) and the top level dietune.spice |
-| benches | the sign-off decks, the shared fixture (written by make_fixture.py), the block benches under blocks/, the CCCDBA's own bench and the corner sets of the crossings and the budget |
-| dietune | Python: gm/ID tables, measurements, the trim procedure, the command benches and their posts, the model's law, fits and bench, the records |
+| cells | one hand-written SPICE subcircuit a block (cccdba, cccda, cccda_input, summer, bias, and the loop's tune_master, tune_comparator, levelup, leveldown, codemux, supply_good, clock_detect) and the top level dietune.spice |
+| rtl | the loop's logic in SystemVerilog, one module a file, its d_cosim wrapper and its Icarus benches |
+| flow | the stock OpenROAD flow's configuration, constraints and script for the logic |
+| benches | the sign-off decks, the shared fixtures of the whole IP and of the loop (written by make_fixture.py), the logic's ngspice bridge, the block benches under blocks/, the CCCDBA's own bench and the corner sets of the crossings and the budget |
+| dietune | Python: gm/ID tables, measurements, the trim procedure, the command benches and their posts (the loop's in tune.py, master.py and logic.py), the model's law, fits and bench, the records |
 | model | the Verilog-A modules of the blocks and the law that they share |
 | layout | the gdstk script of the CCCDBA core, its picture script and the project's own rule check |
 | signoff | the configurations, the copies of the locked limits and the pending list |

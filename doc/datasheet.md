@@ -1,6 +1,6 @@
 # dietune datasheet
 
-dietune is a current-mode universal biquad for IHP SG13G2, built from sg13_hv devices, that filters a signal current at 1 MHz with a Q of 1 and delivers its low-pass, band-pass, high-pass, band-stop and all-pass responses as five output currents. f0 and Q are set by a 9-bit and a 5-bit code, and a trim procedure run by the system brings f0 within 0.18% of 1.0 MHz at every corner of the specification. It replaces the off-chip ceramic channel filter of a low-IF receiver.
+dietune is a current-mode universal biquad for IHP SG13G2, built from sg13_hv devices, that filters a signal current at 1 MHz with a Q of 1 and delivers its low-pass, band-pass, high-pass, band-stop and all-pass responses as five output currents. f0 and Q are set by a 9-bit and a 5-bit code. In manual mode the codes are pins and a trim procedure run by the system brings f0 within 0.18% of 1.0 MHz at every corner of the specification; in tune mode a self-calibrating loop locks f0 to the receiver's 16 MHz reference clock and sets the f0 code itself. It replaces the off-chip ceramic channel filter of a low-IF receiver.
 
 ## Design
 
@@ -27,30 +27,42 @@ The filter is the two-CCCDBA, two-CCCDA, two-grounded-capacitor biquad of Tsukut
 | X3, X2 | cccdba | the two integrators on C1 and C2 (22.0 pF of cap_cmim each, with about 300 ohm of rppd in series), at the f0 current |
 | X1 | cccda | the damping terminal on z1 at the Q current, with five copies of the band-pass current |
 | xshp, xsbs, xsap | summer | class-AB summing mirrors of the high-pass, band-stop and all-pass outputs |
-| xbias | bias | the f0 DAC, I_f0 = (f0code + 1) IREF/88, and the Q DAC, I_Q = I_f0 (qcode + 3)/32 |
+| xbias | bias | the f0 DAC, I_f0 = (f0code + 1) IREF/88, and the Q DAC, I_Q = I_f0 (qcode + 3)/32, with a third f0 output and a half-LSB probe for the master |
+| xmcore, xmaster | cccdba, tune_master | the loop's master: a third CCCDBA that integrates its z current on one cap_cmim plate C_m for 500 ns from a reference step |
+| xcompare | tune_comparator | clocked comparator with an auto-zeroed preamplifier, which holds the master's output against its full scale |
+| xmux, xgood, xclock | codemux, supply_good, clock_detect | code selector, supply-good detectors and missing-clock detector, all in the vdd domain |
+| level shifters | levelup, leveldown | one bit between vddd and vdd for each line that crosses |
+| logic | tune (SystemVerilog, on vddd) | the frame's phases, the search and tracking of the code, and the lock flag |
 
-dietune has no logic. The codes are static pins and the trim is a procedure of the system.
+In manual mode the codes are static pins and the trim is a procedure of the system. In tune mode the loop compares the master's time constant R C_m with 500 ns of the clock once a microsecond, searches the code by successive approximation from code 256 and then tracks it one code at a time. A half-LSB probe current into the master only lets it read the master at the code minus and plus half an LSB while the filter stays at its code, so the code rounds to the nearest one and holds once locked. The Q code stays on its pins in both modes.
 
 ## Pins
 
 | pin | direction | description |
 |---|---|---|
-| vdd, vss | supply | 3.0 to 3.6 V |
+| vdd, vss | supply | 3.0 to 3.6 V; the loop's logic 1.08 to 1.32 V |
 | vmid | input | mid-rail reference at vdd/2, supplied by the host |
 | iref | input | 10 uA reference current, sunk by the IP |
 | iin | input | signal current into a low-impedance node at vmid (1.5 kohm at tt) |
 | ilp, ibp, ihp, ibs, iap | output | response currents into a next stage held near vmid, compliance vmid +-0.5 V (see Outputs); ibp is in phase with iin at f0 |
 | f0c0 to f0c8 | input | f0 code, static CMOS levels, f0c8 the MSB; nominal code 87 |
 | qc0 to qc4 | input | Q code, static CMOS levels, qc4 the MSB; nominal code 12 |
+| tune | input | 1 selects the loop's code, 0 the code pins; a static CMOS level on vdd |
+| vddd | supply | 1.2 V for the loop's logic, 1.08 to 1.32 V; may be absent in manual mode |
+| clk | input | reference clock, 16 MHz, 1.2 V CMOS |
+| rst_n | input | resets the logic, which then searches again; 1.2 V |
+| locked | output | the code has held with readings of both signs over the lock window; 1.2 V |
+| code0 to code8 | output | the code that the loop drives into the DAC; 1.2 V |
 
 ## Operating conditions
 
 | quantity | range |
 |---|---|
-| supply | 3.0 to 3.6 V |
+| supply | 3.0 to 3.6 V; the loop's logic 1.08 to 1.32 V |
 | temperature | 0 to 70 C |
 | mid-rail | vdd/2, from a source of 10 ohm or less |
 | reference current | 10 uA, from a source of 10 Mohm or more in parallel |
+| reference clock | 16 MHz, for tune mode |
 | signal source | a Norton current source; every figure below is for 100 kohm in parallel with 1 pF |
 | output load | a class-AB current input (the summer's input loop) behind 200 fF of wiring and pad, held near vmid |
 
@@ -89,6 +101,22 @@ Every row of the specification below is from `signoff run signoff/dietune.toml` 
 | model f0 against the transistors | 2% | 0.12 to 0.78% | ss_hot | sign-off run, model and extracted core |
 | stretch: low-pass THD | 0.3% | 0.38 to 0.64% | ss_hot, missed | sign-off run, extracted core |
 | stretch: f0 drift at a fixed code, 0 to 70 C | 10% | 12.3 to 12.8% | ff_cold, missed | sign-off run, extracted core |
+
+## Tune mode
+
+With tune high, vddd present and the clock running, the logic leaves reset, searches the code in nine frames of 1 us from code 256 and then tracks it. locked rises after eight consistent pairs of readings away from codes 0 and 511. The figures below are from the tune bench at the four corners (`signoff sim signoff/dietune.toml tune --corner tt,ss_cold,ss_hot,ff_cold`, schematic with the extracted CCCDBA core in all three instances, logic by d_cosim) and, for mismatch, the tune_balance bench at tt over eight fixed-seed samples.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| lock time | 18.4 us | 24.4 us | no lock in 60 us | 37.4 us |
+| code held | 91 | 103 | wanders 126 to 128 | 67 to 68 |
+| f0 at the code held, from 1.0 MHz | 0.19% | 0.71% | | 0.17% |
+| Q and band-pass peak gain there | 1.045, +0.16 dB | 1.032, -0.12 dB | | 1.055, +0.46 dB |
+| largest clock-related tone at any output | 0.21 nA | 0.20 nA | | 0.21 nA |
+| supply at vdd in tune mode | 1422 uA | 1475 uA | | 1256 uA |
+| code at the DAC after a power-up with vddd at 0 | the pins' | the pins' | | the pins' |
+
+The loop does not yet hold at ss_hot, where its code wanders over three codes, and it locks late at ff_cold (see Known limits). Over eight mismatch samples at tt the master's balance code gives 0.20 to 3.09% (tune_balance bench), one sample past the 3% limit. The comparator's offset after auto-zero is -0.03 to +0.22 mV over eight samples at tt against a full scale of 487 to 586 mV (its block bench). The tones are read over 2 us of the whole IP in tune mode at the code held, with the logic's lines replayed and no input.
 
 ## Untrimmed f0 spread
 
@@ -207,6 +235,9 @@ A Verilog-A model of every block (model/, compiled by OpenVAF) is fitted at each
 
 ## Known limits
 
+- In tune mode the loop never asserts locked at ss_hot: its code wanders between 126 and 128, so f0 moves by about 1% every few microseconds there (tune bench). At ff_cold it locks only after 37.4 us.
+- Over mismatch the loop's f0 reaches 3.09% at one sample of eight at tt, because the master matches the integrators no better than they match each other (tune_balance bench).
+- The supply in tune mode is 1422 uA at tt, above the 1.3 mA aim, and the master and comparator draw about 290 uA in manual mode too.
 - At f0 code 511 and Q code 31, X2's buffer feed keeps 96 mV above Vdsat at 3.0 V on the slow hot corner, 4 mV short of the 100 mV aim (range bench of the sign-off run, extracted core); X1 keeps about 109 mV there (its own reading in the record of the third headroom attempt).
 - At f0 code 0 and Q code 0, a 5 uA input step (45 times the f0 current) leaves the band-pass in a limit cycle of about 0.25 uA at 90 kHz, 400 us after the step (a 400 us transient of the filter through the bench fixture at tt, extracted core); steps in proportion to the f0 current decay (step bench of the sign-off run).
 - The band-pass peak gain leaves +-1 dB above about code 310 on the slow cold corner, and is -1.60 dB there at code 511 (codes bench of `make curves`).

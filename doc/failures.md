@@ -197,6 +197,9 @@ Each attempt has a record of its own in doc/attempts (the change, the run, the f
 | x1_headroom (aim) | 1 | X1's turn stage and outputs at gm/ID 6 to 7 | -205 mV at ss_hot |
 | x1_headroom (aim) | 2 | damping floor (62 uA in X1 at the top codes), wider turn PMOS diode and output copies | -132 mV at ss_hot, -94 mV at ss_cold |
 | x1_headroom (aim) | 3 | X1's loop bias compressed by rppd under its reference copies (30 of 62 uA at the top code), loop NMOS doubled | X1 +109 mV at ss_hot; filter +96 mV at ss_hot in X2's buffer feed; adopted |
+| autotune_f0_mismatch | 1 | first cut of the loop; master a third instance of the drawn CCCDBA | 3.09% at tt, sample 2 of 8 |
+| autotune_f0 | 1 | first cut of the loop | no lock at ss_hot in 60 us; 0.17 to 0.71% at the other corners |
+| autotune_stability | 1 | first cut of the loop | no lock at ss_hot; span 0 to 1 at the other corners |
 
 The noise and function rows are met by the changed design, and every row of the specification that is built is met in `signoff run signoff/dietune.toml` on the schematic with the extracted CCCDBA core. The headroom aim of +100 mV at f0 code 511 and Q code 31 is met by X1 after its third attempt (+109 mV), and the filter misses it by 4 mV at ss_hot in X2's buffer feed (+96.1 mV), which stays in the pending list as x1_headroom. The third attempt at the THD stretch goal, made on the design before X1's third attempt, meets it on the schematic (0.18 to 0.28% at the four corners), but it was not adopted: it adds 164 uA of supply at tt, past the 1.2 mA aim of the changed design, takes the noise margin at ss_hot from 1.2 to 0.5 nA, and its layout was neither checked nor extracted. thd_stretch therefore stays a printed stretch miss, 0.38 to 0.64% in the adopted design.
 
@@ -217,3 +220,23 @@ The noise and function rows are met by the changed design, and every row of the 
 **The first arrangement raised the p-to-z error to 5.90% at tt.** It put dummies on p, n and the mirror drains, whose capacitance slows the loops (about +0.09 points per 20 fF on top_p and +0.04 on p). Each finger's orientation is now chosen for the fewest islands and then the cheapest dummy nets, which gives 5.35% (`signoff run signoff/cccdba.toml`, extracted core, limit 12%).
 
 **Row 2 grew to 324 um.** The seven islands of the bias cascode group each needed two dummies. The group was split in two and two groups moved to other rows.
+
+## Self-calibrating loop
+
+**The loop's first transient found no operating point.** With the logic's outputs at 0 before its first evaluation, reset_m was low at the operating point, so the master's memory gate and the comparator's sampling nodes hung on capacitors alone and the matrix was singular at the memory device. The master's phases now pass a nand with the run line in the vdd domain, so the master sits in reset whenever the loop is idle, and the tune bench starts with tune low and raises it after 0.1 us, as a receiver does.
+
+**KLU called a recovered operating point singular.** With KLU, the first Newton step of the whole IP stops on the internal source node of the eight-device half-LSB stack in the bias distributor, and dynamic gmin stepping then completes; the default solver reaches the same point without the warning but takes 55 s instead of 30 s. The benches' log check voided every such run. A singular matrix now voids a run only when no stepping completes after it (tests in tests/test_sim.py).
+
+**The master's loop gain could not be read.** Its amplifier sensed z on the same node that the cascode drives, so no source could break the loop. The master now has a sense line, zs, tied to z at the CCCDBA's pin, and its block bench injects the test voltage there.
+
+**The logic's image was not loaded from a folder with a capital in its path.** ngspice lowercases the netlist, quoted strings too, so a d_cosim model line that named /work/.../prof/D/tune_logic.vvp opened .../prof/d/tune_logic.vvp. Icarus printed "Unable to open input file", ngspice went on with no more than a warning of mismatched port counts, and the logic's outputs stayed at 0 for the whole run. The model line now names the image by its file name alone, which ngspice opens from the run folder where it starts, and a log with either message voids the run (tests in tests/test_logic.py and tests/test_sim.py).
+
+**The tune bench took 39 to 55 minutes of CPU for the lock alone at tt.** The four events of each frame (the master's phases, the strobe, and the code and probe at the frame's end) each took 200 to 400 time steps of 2 to 60 ps, about 1,480 points a frame, because the step control held the charge of every small node of the level shifters, the phase gates and the comparator's latch to its floor of 10 fC (chgtol). Runs of the first 2 us of the lock deck at tt gave 3,419 points at the default, 1,736 with the relative tolerance at 1e-3, 995 with the charge floor at 1 pC, and no change with trtol at 20. The lock deck now sets the floor at 100 fC. A floor of 1 pC ran the whole lock at tt in 20,493 points and 21 minutes of CPU with three other runs on the machine, against 56,803 points and 55 minutes, with the same nine search codes and the same lock time (18.44 us), but its step failed at ff_cold at 2.44 us ("timestep too small"), where the floor of 100 fC runs on. ngspice integrates charge, so what a switch leaves on a node is kept whatever the step; the master's output at the end of the first integration at tt agrees within 6 uV (0.001% of the 0.5 V full scale) between the floors of 10 and 100 fC. Note that XSPICE sets trtol to 1 whenever the deck holds a digital device, so trtol cannot relax the step.
+
+**The code moved after lock at tt.** With the charge floor at 10 fC the loop locked at code 90 and moved to 91, 90 and 91 again in the 20 us after lock (span 1, so autotune_stability holds); with the floor at 1 pC it held 91 from the search's last step. The two runs read the master differently at code 90.5, so its balance at tt lies within the step control's error of that half code. The probe gives a dead band of one code by design, so a balance that falls on a half code can still move the code by one, rarely; the search's rounding puts f0 within half a code either way.
+
+**An operating point with vddd at 0 found no solution.** The hysteresis of the supply detectors and the idle DAC units left gmin and source stepping without a solution ("Transient op failed, timestep too small" on vmid). The tune bench now reaches that state as a receiver does: vdd ramps up in 1 us with tune high and vddd held at 0, and the DAC's lines are read at 2 us.
+
+**The loop never locked at ss_hot.** At ss_hot the search ended at code 128 and tracking wandered between 126 and 128, a move every 2 to 5 us, for the whole 60 us of the lock run; at ff_cold it wandered between 67 and 68 and locked at 37.4 us (tune bench at the four corners). A move needs the readings at the code minus and plus half an LSB to agree, so a wander over three codes means that the reading at a half code moves by up to about one LSB (about 3 mV at the comparator at ss_hot) from frame to frame. Its source is not yet found, and autotune_f0 and autotune_stability stand in the pending list with a first attempt recorded. The settling of the DAC after a code step and what the master keeps of the previous frame through its reset are the first suspects; the block bench reads a one-code step settled within 0.03 LSB, which does not yet explain it.
+
+**The supply in tune mode is 1422 uA at tt.** The master with its support draws about 270 uA (a full CCCDBA core of 196 uA, the amplifier, the string and the followers), the comparator 23 uA and the detectors and level shifters a few uA, against the 200 uA that the plan gave the loop, so tune mode misses its 1.3 mA aim (tune bench). The master and comparator also stay powered in manual mode.
