@@ -14,7 +14,7 @@ all: typical
 
 fixture: benches/fixture.spice benches/nominal.spice benches/fixture_loop.spice tests/cases/garbled_ac.txt
 
-benches/fixture.spice benches/nominal.spice benches/fixture_loop.spice: benches/make_fixture.py dietune/trim.py
+benches/fixture.spice benches/nominal.spice benches/fixture_loop.spice: benches/make_fixture.py dietune/trim.py dietune/tune.py
 	$(PYTHON) benches/make_fixture.py
 
 tests/cases/garbled_ac.txt: tests/cases/make_cases.py dietune/measure.py

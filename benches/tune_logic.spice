@@ -1,15 +1,16 @@
+* clk is a digital line, the others are analog and pass the input bridge
 .subckt tune_logic clk rst_n run decision clock_ok code0 code1 code2 code3 code4 code5 code6 code7 code8
 + locked reset_m integrate strobe probe vddd vss
 
 * input thresholds at half of vddd
 rhalfa vddd half 500k
 rhalfb half vss 500k
-ain [%vd(clk half) %vd(rst_n half) %vd(run half) %vd(decision half) %vd(clock_ok half)]
-+ [dclk drst_n drun ddecision dclock_ok] tune_logic_input
+ain [%vd(rst_n half) %vd(run half) %vd(decision half) %vd(clock_ok half)]
++ [drst_n drun ddecision dclock_ok] tune_logic_input
 .model tune_logic_input adc_bridge in_low=0 in_high=0
 
-* the logic, compiled from tune_cosim by iverilog; the model line is written with the path
-acore [dclk drst_n drun ddecision dclock_ok]
+* the logic, compiled from tune_cosim by iverilog; the model line names its image
+acore [clk drst_n drun ddecision dclock_ok]
 + [dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dcode8 dlocked dreset_m dintegrate dstrobe dprobe]
 + tune_logic_core
 

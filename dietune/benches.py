@@ -14,9 +14,10 @@ HIGHEST_Q_CODE = 31
 # the bias distributor's code switches and code inverters sit in triode by design, so the
 # headroom figure leaves them out (names as in the bias cell)
 TRIODE_DEVICES = re.compile(r"\.xbias\.x(fs\w*|qs\w*|sa|sb|sm|if\w*|iq\w*|ip\w*|pl\w*|ph\w*)\.nsg13_hv_[np]mos$")
-# the loop's switches, logic and comparator are judged by their own block benches, so the
-# filter's headroom reads the bias distributor alone of the loop
-LOOP_DEVICES = re.compile(r"\.xloop\.(?!xbias\.)")
+# the loop's switches, comparator and detectors (the missing-clock detector sits at the top)
+# are judged by their own block benches, so the filter's headroom reads the bias distributor
+# alone of the loop
+LOOP_DEVICES = re.compile(r"\.xloop\.(?!xbias\.)|\.xclock\.")
 
 
 class Readings:

@@ -2,6 +2,7 @@
 the clock's tones at the outputs in tune mode, and the code that reaches the DAC without vddd."""
 
 import os
+from pathlib import Path
 import resource
 import sys
 
@@ -105,6 +106,7 @@ RESET_RELEASE = 0.3e-6
 SPUR_SETTLE = 1e-6
 SPUR_WINDOW = 2e-6
 CLOCK_PERIOD = FRAME / 16
+CLOCK_FILE = "clock.txt"
 VDDD_OFF_CODE = 0b101010101
 VDDD_OFF_RAMP = 1e-6
 VDDD_OFF_STOP = 2e-6
@@ -153,6 +155,15 @@ def frame_lines(code, vddd, stop):
     return lines
 
 
+def clock_file(folder, stop):
+    """The logic's clock as the d_source file of the loop fixture: a rise at every period from
+    the first, states as strengths, times in seconds."""
+    lines = ["* 16 MHz reference clock of the logic", "0 0s"]
+    for edge in range(2, 2 * int(round(stop / CLOCK_PERIOD)) + 1):
+        lines.append(f"{edge * CLOCK_PERIOD / 2:.12e} {'1s' if edge % 2 == 0 else '0s'}")
+    (Path(folder) / CLOCK_FILE).write_text("\n".join(lines) + "\n")
+
+
 def clock_line(vddd, stop):
     edges = [n * CLOCK_PERIOD / 2 for n in range(1, int(round(stop / CLOCK_PERIOD)) * 2)]
     return f"alter @vclk[pwl] = {pwl(square(vddd, edges, stop))}"
@@ -173,7 +184,7 @@ class Loop:
             f".include {ROOT / 'benches' / 'tune_logic.spice'}",
             f".include {model}",
             f".param f0code={trim.NOMINAL_F0_CODE} qcode={trim.NOMINAL_Q_CODE} powered=1 ramp=1n tcode=1n "
-            f"tclock={CLOCK_PERIOD:.6g} ttune={TUNE_RISE:.6g} trst={RESET_RELEASE:.6g}",
+            f"ttune={TUNE_RISE:.6g} trst={RESET_RELEASE:.6g}",
             f".include {ROOT / 'benches' / 'fixture_loop.spice'}",
             # the step control's charge floor at 100 fC: at 10 fC it held every edge of the level
             # shifters, the phase gates and the latch to steps of 2 to 60 ps, 1,480 points a
@@ -188,6 +199,7 @@ class Loop:
     def lock(self, limit=LOCK_LIMIT, hold=HOLD_AFTER_LOCK + HOLD_MARGIN):
         """The loop from reset until hold after the first assertion of locked, or until limit."""
         model = logic.compile_cosim(self.simulator.folder)
+        clock_file(self.simulator.folder, limit)
         vectors = " ".join(f"v(code{bit})" for bit in range(CODE_BITS)) + " v(locked)"
         vddd = supply("vddd")
         body = "\n".join([

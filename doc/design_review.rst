@@ -319,7 +319,7 @@ The plan of the loop was reviewed once before the loop was built, from the requi
      - A one-code dead band toggles the code when the master reads the filter's own code
      - high
      - a half-LSB probe into the master only, in and out on alternate frames; the code moves only when both readings agree
-     - probe step 1.02 to 1.03 LSB over the corners (bias block bench); code span 0 after lock at tt and ss_cold and 1 at ff_cold, but at ss_hot the code wanders between 126 and 128 and locked is never asserted (tune bench at the four corners): open, autotune_f0 and autotune_stability in the pending list
+     - probe step 1.02 to 1.03 LSB over the corners (bias block bench); code span 0 after lock at tt, ss_cold and ss_hot once the bench's clock was made exact (tune bench at the four corners); ff_cold voided by the bench's co-simulation check, autotune_stability open there
    * - 19
      - The auto-mode budget did not close: mismatch, the source's 1 pF and lossy integration were left out
      - high
@@ -329,12 +329,12 @@ The plan of the loop was reviewed once before the loop was built, from the requi
      - Mode and supply changes left the code and the locked flag wrong
      - medium
      - tune is a vdd-level pin, the selector's select and the master's reset live in the vdd domain, the logic is held in reset while tune is low or a supply is not good, locked needs readings of both signs away from codes 0 and 511, and a missing-clock detector clears it
-     - the logic's self-checking bench passes every mode case (logic bench, 0 failures, 0 unknown outputs after reset); vddd on at 0.87 to 0.92 V with 93 to 109 mV of hysteresis, clock lost after 1.0 to 2.0 us (block benches); after a power-up with vddd at 0 the DAC takes the pins' code at tt, ss_cold and ff_cold (tune bench at the four corners; ss_hot stopped before it)
+     - the logic's self-checking bench passes every mode case (logic bench, 0 failures, 0 unknown outputs after reset); vddd on at 0.87 to 0.92 V with 93 to 109 mV of hysteresis, clock lost after 1.0 to 2.0 us (block benches); after a power-up with vddd at 0 the DAC takes the pins' code at tt, ss_cold and ss_hot (tune bench at the four corners; ff_cold voided before it)
    * - 21
      - The reset-to-lock bench would not fit CI
      - medium
      - search by successive approximation at about 1 us a decision, rows with the logic acting at the four corners without mismatch, mismatch by short transients of the master without the logic
-     - open: the search locks at 18.4 us at tt, and the bench takes 42 to 57 minutes of CPU a corner with eight runs on the machine (tune bench at the four corners), after the step control's charge floor was raised to 100 fC; tune_bench_cpu in the pending list
+     - open: the search locks at 18.4 to 20.4 us, and the bench takes 45 minutes of CPU a corner with twelve runs on the machine (tune bench at the four corners), after the step control's charge floor was raised to 100 fC; tune_bench_cpu in the pending list
 
 Review of the first release
 ---------------------------

@@ -41,7 +41,8 @@ def test_code_switches_are_left_out_of_the_margin():
 
 def test_the_loop_is_left_out_of_the_margin_but_its_bias_distributor_is_kept():
     margins = {"n.xdut.xloop.xmaster.xsts.nsg13_hv_nmos": -0.9, "n.xdut.xloop.xbias.xpf.nsg13_hv_pmos": 0.12,
-               "n.xdut.xloop.xbias.xpl2.nsg13_hv_pmos": -0.3, "n.xdut.x2.xfeed_w.nsg13_hv_pmos": 0.15}
+               "n.xdut.xloop.xbias.xpl2.nsg13_hv_pmos": -0.3, "n.xdut.x2.xfeed_w.nsg13_hv_pmos": 0.15,
+               "n.xdut.xclock.xtimeain.nsg13_hv_nmos": -2.0}
     margin, device = benches.smallest_margin(margins)
     assert device == "n.xdut.xloop.xbias.xpf.nsg13_hv_pmos"
     assert margin == pytest.approx(120)

@@ -77,40 +77,40 @@ The logic is rtl/tune.sv with its two synchronisers (rtl/tune_sync.sv); rtl/tune
 
 The datasheet of the IP, with every figure's run and source, is `doc/datasheet.md`.
 
-Every figure below is from `signoff run signoff/dietune.toml` as `make test` runs it, on the transistor netlists with the extracted CCCDBA core (C only) in both CCCDBA instances and the other cells from their schematics, at the four corners of the specification (tt; ss at 3.0 V, 0 and 70 C with the slow passives; ff at 3.6 V, 0 C with the fast passives), with fixed-seed mismatch where a row asks for it. The rows noise, thd and function are the worse of the nominal codes and the code that the trim picks at that corner.
+Every figure below is from `signoff run signoff/dietune.toml` as `.ci/run` runs it on a clean clone (the commit before the loop bench's digital clock, whose change touches only the tune bench), on the transistor netlists with the extracted CCCDBA core (C only) in all three CCCDBA instances and the other cells from their schematics, at the four corners of the specification (tt; ss at 3.0 V, 0 and 70 C with the slow passives; ff at 3.6 V, 0 C with the fast passives), with fixed-seed mismatch where a row asks for it. The rows noise, thd and function are the worse of the nominal codes and the code that the trim picks at that corner.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| f0 after trim, distance from 1.0 MHz | 3% | 0.18% | ff_cold | met |
-| Q at the trimmed code | 0.9 to 1.1 | 1.021 to 1.044 | ff_cold | met |
-| band-pass peak gain | +-1 dB | -0.23 to +0.38 dB | ff_cold | met |
-| band-pass peak gain, 8 mismatch samples | +-1 dB | -0.16 to +0.23 dB | tt | met |
-| f0 at the range_low code | 600 kHz or less | 596.3 kHz | ss_hot | met |
-| f0 at code 511 | 1800 kHz or more | 2195 kHz | ss_hot | met |
-| Q at the range_low code, at code 511 | 0.8 to 1.25 | 1.04 to 1.07, 0.95 to 1.01 | ss_hot | met |
-| f0 step nearest 600 kHz | 3% | 2.31% | ff_cold | met |
+| f0 after trim, distance from 1.0 MHz | 3% | 0.19% | tt | met |
+| Q at the trimmed code | 0.9 to 1.1 | 1.031 to 1.055 | ff_cold | met |
+| band-pass peak gain | +-1 dB | -0.14 to +0.46 dB | ff_cold | met |
+| band-pass peak gain, 8 mismatch samples | +-1 dB | -0.11 to +0.20 dB | tt | met |
+| f0 at the range_low code | 600 kHz or less | 599.1 kHz | ss_cold | met |
+| f0 at code 511 | 1800 kHz or more | 2159 kHz | ss_hot | met |
+| Q at the range_low code, at code 511 | 0.8 to 1.25 | 1.05 to 1.08, 0.96 to 1.02 | ss_hot | met |
+| f0 step nearest 600 kHz | 3% | 2.23% | ff_cold | met |
 | f0 DAC falls over 512 codes, and over 10 mismatch samples | 0 | 0 | every corner | met |
-| low-pass THD, 10 uA peak at 200 kHz | 1% | 0.64% | ss_hot, code 87 | met |
-| band-pass noise, 1 kHz to 10 MHz | 15 nA rms | 13.39 nA | ss_hot, code 122 | met |
-| supply current, tt, 3.3 V | 1.5 mA | 1071 uA | tt | met |
-| whole filter from power-up, 1 MHz tone error | 1 dB | 0.31 dB | tt | met |
-| power-up against the small-signal response | 1 dB | 0.16 dB | tt | met |
-| shape error of the five outputs, f0/4 to 4 f0 | 15% | 12.9% | ff_cold, code 66 | met |
+| low-pass THD, 10 uA peak at 200 kHz | 1% | 0.67% | ss_hot | met |
+| band-pass noise, 1 kHz to 10 MHz | 15 nA rms | 13.58 nA | ss_hot | met |
+| supply current, tt, 3.3 V | 1.5 mA | 1362 uA | tt | met |
+| whole filter from power-up, 1 MHz tone error | 1 dB | 0.57 dB | tt | met |
+| power-up against the small-signal response | 1 dB | 0.17 dB | tt | met |
+| shape error of the five outputs, f0/4 to 4 f0 | 15% | 15.02% | ff_cold, code 68 | missed |
 | band-pass ringing after a step, code 511 and the highest Q | 1% | below 2e-4 % | every corner | met |
-| model f0 against the transistors, range_low, trimmed and top codes | 2% | 0.78% | ss_hot | met |
-| stretch: low-pass THD | 0.3% | 0.64% | ss_hot | missed |
+| model f0 against the transistors, range_low, trimmed and top codes | 2% | 0.14% at tt | ss_hot timed out at 30 minutes, now given 60 | not read at ss_hot |
+| stretch: low-pass THD | 0.3% | 0.67% | ss_hot | missed |
 | stretch: f0 drift, 0 to 70 C | 10% | 12.8% | ff_cold | missed |
 
-The untrimmed f0 at the nominal codes runs from 811 kHz (ss_hot) to 1188 kHz (ff_cold), and the trim picks codes 66 (ff_cold) to 122 (ss_hot) and lands within 0.18% of 1.0 MHz (same run). The highest Q that the codes allow (f0 code 0, Q code 0) is 7.5 to 8.4. At f0 code 511 and Q code 31 the smallest VDS - Vdsat is +96 mV (ss_hot, in X2's buffer feed) to +161 mV (tt), against an aim of +100 mV (listed as x1_headroom); X1's own smallest margin there is +109 mV. Every row that is not met, and every part of the specification not yet built, stands in `signoff/pending` with its reason.
+The untrimmed f0 at the nominal codes runs from 797 kHz (ss_hot) to 1166 kHz (ff_cold), and the trim picks codes 68 (ff_cold) to 126 (ss_hot) and lands within 0.19% of 1.0 MHz (same run). The highest Q that the codes allow (f0 code 0, Q code 0) is 7.5 to 8.4. At f0 code 511 and Q code 31 the first release read the smallest VDS - Vdsat at +96 mV (ss_hot, in X2's buffer feed) to +161 mV (tt), against an aim of +100 mV (listed as x1_headroom); X1's own smallest margin there is +109 mV. In this run the headroom figure read the missing-clock detector's timing device, which the figure now leaves out with the loop's other devices. Every row that is not met, and every part of the specification not yet built, stands in `signoff/pending` with its reason.
 
 ### Tune mode
 
-The loop's rows run at the four corners without mismatch, the logic acting by d_cosim (`signoff sim signoff/dietune.toml tune --corner tt,ss_cold,ss_hot,ff_cold`, schematic with the extracted core in all three CCCDBA instances), except the mismatch row, which runs the master at forced codes over eight fixed-seed samples at tt (`signoff sim signoff/dietune.toml tune_balance --corner tt`), and the logic's rows (`signoff sim signoff/dietune.toml logic flow`).
+The loop's rows run at the four corners without mismatch, the logic acting by d_cosim (`signoff sim signoff/dietune.toml tune --corner tt,ss_cold,ss_hot,ff_cold`, schematic with the extracted core in all three CCCDBA instances), except the mismatch row, which runs the master at forced codes over eight fixed-seed samples at tt (tune_balance bench of the sign-off run), and the logic's rows (logic and flow benches of the sign-off run).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|
-| f0 at the code held once locked, from 1.0 MHz | 3% | 0.19% (code 91) | 0.71% (code 103) | never locked | 0.17% (code 68) | missed at ss_hot |
-| code span from lock to the end of the run | 1 | 0 | 0 | never locked | 1 | missed at ss_hot |
+| f0 at the code held once locked, from 1.0 MHz | 3% | 0.19% (code 91) | 0.71% (code 103) | 0.67% (code 127) | run voided | open at ff_cold |
+| code span from lock to the end of the run | 1 | 0 | 0 | 0 | run voided | open at ff_cold |
 | f0 at the master's balance code, 8 mismatch samples | 3% | 0.20 to 3.09% | | | | missed |
 | failed checks of the logic's bench, unknown outputs after reset | 0, 0 | 0, 0 | | | | met |
 | routing, DRC and antenna violations of the logic | 0 | 0 | | | | met |
@@ -118,13 +118,13 @@ The loop's rows run at the four corners without mismatch, the logic acting by d_
 
 | aim | goal | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| lock time | 30 us | 18.4 us | 24.4 us | none in 60 us | 37.4 us |
-| largest clock-related tone at any output, tune mode, no input | 10 nA | 0.21 nA | 0.20 nA | not run | 0.21 nA |
-| supply in tune mode | 1.3 mA at tt | 1422 uA | 1475 uA | not run | 1256 uA |
-| code at the DAC after a power-up with vddd at 0, against the pins | equal | equal | equal | not run | equal |
-| CPU time of the tune bench a corner | 5 to 8 min | 42 min | 45 min | stopped at the lock | 57 min |
+| lock time | 30 us | 18.4 us | 18.4 us | 20.4 us | 18.4 us (lock record) |
+| largest clock-related tone at any output, tune mode, no input | 10 nA | 0.21 nA | 0.20 nA | 0.20 nA | not run |
+| supply in tune mode | 1.3 mA at tt | 1422 uA | 1475 uA | 1709 uA | not run |
+| code at the DAC after a power-up with vddd at 0, against the pins | equal | equal | equal | equal | not run |
+| CPU time of the tune bench a corner | 5 to 8 min | 45 min | 45 min | 45 min | voided after the lock |
 
-At ss_hot the loop never asserted locked within the bench's 60 us: the search ended at code 128 and tracking then wandered between 126 and 128. At ff_cold it wandered between 67 and 68 before locking. A move needs the readings at the code minus and plus half an LSB to agree, so the wander implies that the master's reading at a half code moves by up to about one LSB from frame to frame; its source is not yet found. The master matches the two integrators no better than they match each other, so the mismatch row misses at one sample of eight (3.09%). These rows stand in the pending list with their attempts. The tune bench's CPU time was measured with eight runs on the 8-core machine; the lock alone takes 32 to 48 minutes of it.
+At ff_cold the bench's own check of the co-simulation voided the run: the logic once ran 3 ns ahead of the circuit, against the 2 ns that the bench allows, so the filter was not read there, although the lock record shows a lock at 18.4 us and code 67 held. The master matches the two integrators no better than they match each other, so the mismatch row misses at one sample of eight (3.09%). These rows stand in the pending list with their attempts. The tune bench's CPU time was measured with twelve runs on the 8-core machine; the lock takes 34 minutes of it.
 
 Three planted faults are patches applied by `signoff run` to a copy of the project, each saying in its first lines that it is a deliberate test bug: `tests/faults/dac_bit7_copy.patch` (a wrong copy in the f0 DAC, caught by the dac_monotonic row), `tests/faults/bias_if0b_fingers.patch` (the f0 output mirror that feeds X3 drawn with 12 fingers of 16, which the bias cell's block bench does not read, so the fitted model's f0 parts from the transistors' and the model_f0 row fails) and `tests/faults/well_tap_span.patch` (n-well taps in long PMOS groups spaced too far apart for the latch-up distance, caught by DRC).
 

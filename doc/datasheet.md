@@ -78,7 +78,9 @@ At the corners the procedure picks codes 66 (ff_cold) to 122 (ss_hot) in 3 to 13
 
 ## Results
 
-Every row of the specification below is from `signoff run signoff/dietune.toml` (the sign-off run), on the transistor netlists with the extracted CCCDBA core (C only) in both CCCDBA instances and the other cells from their schematics, at the four corners: tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, 0 and 70 C, slow passives) and ff_cold (3.6 V, 0 C, fast passives). The rows noise, thd and function are the worse of the nominal code and the trimmed code.
+Every row of the specification below is from `signoff run signoff/dietune.toml` (the sign-off run), on the transistor netlists with the extracted CCCDBA core (C only) in all three CCCDBA instances and the other cells from their schematics, at the four corners: tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, 0 and 70 C, slow passives) and ff_cold (3.6 V, 0 C, fast passives). The rows noise, thd and function are the worse of the nominal code and the trimmed code.
+
+The other rows of this table are the first release's sign-off run, before the loop was added; the run with the loop (README, Results) moved each of them by little and kept it met.
 
 | figure | limit | result | where | source |
 |---|---|---|---|---|
@@ -93,10 +95,10 @@ Every row of the specification below is from `signoff run signoff/dietune.toml` 
 | f0 DAC falls over 512 codes | 0 | 0, at 4 corners and 10 mismatch samples | | sign-off run, schematic |
 | low-pass THD, 10 uA at 200 kHz | 1% | 0.38 to 0.64% | ss_hot, code 87 | sign-off run, extracted core |
 | band-pass noise, 1 kHz to 10 MHz | 15 nA rms | 11.2 to 13.4 nA | ss_hot, code 122 | sign-off run, extracted core |
-| supply current at tt, 3.3 V, nominal codes | 1.5 mA | 1071 uA | | sign-off run, extracted core |
+| supply current at tt, 3.3 V, nominal codes | 1.5 mA | 1362 uA | | sign-off run with the loop, extracted core |
 | 1 MHz tone after power-up, against the ideal | 1 dB | 0.31 dB | tt | sign-off run, extracted core |
 | power-up against the small-signal response | 1 dB | 0.10 to 0.16 dB | | sign-off run, extracted core |
-| shape error of the five outputs, f0/4 to 4 f0 | 15% | 8.5 to 12.9% | ff_cold, code 66 | sign-off run, extracted core |
+| shape error of the five outputs, f0/4 to 4 f0 | 15% | 9.8 to 15.02% | ff_cold, code 68, missed | sign-off run with the loop, extracted core |
 | band-pass ringing after a step | 1% | below 2e-4 % | | sign-off run, extracted core |
 | model f0 against the transistors | 2% | 0.12 to 0.78% | ss_hot | sign-off run, model and extracted core |
 | stretch: low-pass THD | 0.3% | 0.38 to 0.64% | ss_hot, missed | sign-off run, extracted core |
@@ -108,15 +110,15 @@ With tune high, vddd present and the clock running, the logic leaves reset, sear
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lock time | 18.4 us | 24.4 us | no lock in 60 us | 37.4 us |
-| code held | 91 | 103 | wanders 126 to 128 | 67 to 68 |
-| f0 at the code held, from 1.0 MHz | 0.19% | 0.71% | | 0.17% |
-| Q and band-pass peak gain there | 1.045, +0.16 dB | 1.032, -0.12 dB | | 1.055, +0.46 dB |
-| largest clock-related tone at any output | 0.21 nA | 0.20 nA | | 0.21 nA |
-| supply at vdd in tune mode | 1422 uA | 1475 uA | | 1256 uA |
-| code at the DAC after a power-up with vddd at 0 | the pins' | the pins' | | the pins' |
+| lock time | 18.4 us | 18.4 us | 20.4 us | 18.4 us |
+| code held | 91 | 103 | 127 | 67 |
+| f0 at the code held, from 1.0 MHz | 0.19% | 0.71% | 0.67% | not read |
+| Q and band-pass peak gain there | 1.045, +0.16 dB | 1.032, -0.12 dB | 1.035, -0.15 dB | not read |
+| largest clock-related tone at any output | 0.21 nA | 0.20 nA | 0.20 nA | not read |
+| supply at vdd in tune mode | 1422 uA | 1475 uA | 1709 uA | not read |
+| code at the DAC after a power-up with vddd at 0 | the pins' | the pins' | the pins' | not read |
 
-The loop does not yet hold at ss_hot, where its code wanders over three codes, and it locks late at ff_cold (see Known limits). Over eight mismatch samples at tt the master's balance code gives 0.20 to 3.09% (tune_balance bench), one sample past the 3% limit. The comparator's offset after auto-zero is -0.03 to +0.22 mV over eight samples at tt against a full scale of 487 to 586 mV (its block bench). The tones are read over 2 us of the whole IP in tune mode at the code held, with the logic's lines replayed and no input.
+At ff_cold the bench's check of the co-simulation voided the run after the lock (the logic ran 3 ns ahead of the circuit once, against 2 ns allowed), so the filter was not read there. Over eight mismatch samples at tt the master's balance code gives 0.20 to 3.09% (tune_balance bench), one sample past the 3% limit. The comparator's offset after auto-zero is -0.03 to +0.22 mV over eight samples at tt against a full scale of 487 to 586 mV (its block bench). The tones are read over 2 us of the whole IP in tune mode at the code held, with the logic's lines replayed and no input.
 
 ## Untrimmed f0 spread
 
@@ -213,7 +215,7 @@ A step of the f0 code from 88 to 120 with a 1 MHz tone of 5 uA at the input sett
 
 ## Supply current
 
-The IP draws 1071 uA at tt, 3.3 V and the nominal codes (sign-off run, tran bench), 1037 to 1098 uA at the other corners at their nominal codes. The current grows with the f0 code (above).
+The IP draws 1362 uA at tt, 3.3 V and the nominal codes in manual mode (sign-off run on a clean clone, tran bench), of which the loop's master, comparator and detectors take about 290 uA; the first release drew 1071 uA. The current grows with the f0 code (above).
 
 ## Area
 
@@ -235,7 +237,8 @@ A Verilog-A model of every block (model/, compiled by OpenVAF) is fitted at each
 
 ## Known limits
 
-- In tune mode the loop never asserts locked at ss_hot: its code wanders between 126 and 128, so f0 moves by about 1% every few microseconds there (tune bench). At ff_cold it locks only after 37.4 us.
+- With the loop in the top level the shape error reaches 15.02% at ff_cold at the trimmed code 68, past the 15% limit (ac bench of the sign-off run).
+- In tune mode f0 at the code held is not yet read at ff_cold, where the tune bench's co-simulation check voided its run.
 - Over mismatch the loop's f0 reaches 3.09% at one sample of eight at tt, because the master matches the integrators no better than they match each other (tune_balance bench).
 - The supply in tune mode is 1422 uA at tt, above the 1.3 mA aim, and the master and comparator draw about 290 uA in manual mode too.
 - At f0 code 511 and Q code 31, X2's buffer feed keeps 96 mV above Vdsat at 3.0 V on the slow hot corner, 4 mV short of the 100 mV aim (range bench of the sign-off run, extracted core); X1 keeps about 109 mV there (its own reading in the record of the third headroom attempt).

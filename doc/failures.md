@@ -200,6 +200,8 @@ Each attempt has a record of its own in doc/attempts (the change, the run, the f
 | autotune_f0_mismatch | 1 | first cut of the loop; master a third instance of the drawn CCCDBA | 3.09% at tt, sample 2 of 8 |
 | autotune_f0 | 1 | first cut of the loop | no lock at ss_hot in 60 us; 0.17 to 0.71% at the other corners |
 | autotune_stability | 1 | first cut of the loop | no lock at ss_hot; span 0 to 1 at the other corners |
+| autotune_f0 | 2 | the logic's clock as a digital line in the loop bench | 0.19 to 0.71% at tt, ss_cold and ss_hot; ff_cold voided by the co-simulation check (3 ns against 2 ns) |
+| autotune_stability | 2 | the same | span 0 at tt, ss_cold and ss_hot; ff_cold voided |
 
 The noise and function rows are met by the changed design, and every row of the specification that is built is met in `signoff run signoff/dietune.toml` on the schematic with the extracted CCCDBA core. The headroom aim of +100 mV at f0 code 511 and Q code 31 is met by X1 after its third attempt (+109 mV), and the filter misses it by 4 mV at ss_hot in X2's buffer feed (+96.1 mV), which stays in the pending list as x1_headroom. The third attempt at the THD stretch goal, made on the design before X1's third attempt, meets it on the schematic (0.18 to 0.28% at the four corners), but it was not adopted: it adds 164 uA of supply at tt, past the 1.2 mA aim of the changed design, takes the noise margin at ss_hot from 1.2 to 0.5 nA, and its layout was neither checked nor extracted. thd_stretch therefore stays a printed stretch miss, 0.38 to 0.64% in the adopted design.
 
@@ -237,6 +239,10 @@ The noise and function rows are met by the changed design, and every row of the 
 
 **An operating point with vddd at 0 found no solution.** The hysteresis of the supply detectors and the idle DAC units left gmin and source stepping without a solution ("Transient op failed, timestep too small" on vmid). The tune bench now reaches that state as a receiver does: vdd ramps up in 1 us with tune high and vddd held at 0, and the DAC's lines are read at 2 us.
 
-**The loop never locked at ss_hot.** At ss_hot the search ended at code 128 and tracking wandered between 126 and 128, a move every 2 to 5 us, for the whole 60 us of the lock run; at ff_cold it wandered between 67 and 68 and locked at 37.4 us (tune bench at the four corners). A move needs the readings at the code minus and plus half an LSB to agree, so a wander over three codes means that the reading at a half code moves by up to about one LSB (about 3 mV at the comparator at ss_hot) from frame to frame. Its source is not yet found, and autotune_f0 and autotune_stability stand in the pending list with a first attempt recorded. The settling of the DAC after a code step and what the master keeps of the previous frame through its reset are the first suspects; the block bench reads a one-code step settled within 0.03 LSB, which does not yet explain it.
+**The loop never locked at ss_hot: the bench's clock was late by up to a time step.** At ss_hot the search ended at code 128 and tracking wandered between 126 and 128, a move every 2 to 5 us, for the whole 60 us of the lock run, and at ff_cold it wandered between 67 and 68 and locked at 37.4 us (tune bench at the four corners). A run of the ss_hot lock deck that saved the master's phases showed the integration window at 498.0 ns in some frames and 503.0 ns in others. The clock was an analog source that reached the logic through the input bridge, which passes a crossing at the first time step after it, and the steps between edges reach the 5 ns step limit, so the logic's edges came late by 0 to 5 ns. A 1% longer window reads the master 1% slower, about two codes at ss_hot, far more than the half-LSB probe can separate. Fix: in the loop fixture the clock is a digital line read from a file of edge times (d_source), so the logic's edges fall exactly on the clock; the window then reads 500.06 ns in every frame of the first 4.2 us of the same deck, which took 2,944 points against 2,933 before. This was attempt 2 at autotune_f0 and autotune_stability.
 
 **The supply in tune mode is 1422 uA at tt.** The master with its support draws about 270 uA (a full CCCDBA core of 196 uA, the amplifier, the string and the followers), the comparator 23 uA and the detectors and level shifters a few uA, against the 200 uA that the plan gave the loop, so tune mode misses its 1.3 mA aim (tune bench). The master and comparator also stay powered in manual mode.
+
+**The shape error reached 15.02% at ff_cold with the loop in the top level.** The sign-off run on a clean clone read 15.02% at ff_cold at the trimmed code 68 against the 15% limit, where the first release read 12.9% at its trimmed code 66. With the loop in place the untrimmed f0 at ff_cold fell from 1188 to 1166 kHz and Q at the trimmed code rose from 1.044 to 1.055, so the trim picked a higher code. The change is not yet analysed; the bias distributor's pbias line now also feeds the master's output, the probe stacks and the support's fixed current. The row stands in the pending list.
+
+**The loop bench's co-simulation check voided ff_cold.** With the digital clock, the ff_cold run printed one "time reversal" of 3.0 ns, which the bench's bound of 2 ns rejects, although its lock record shows a lock at 18.4 us and code 67 held. The bound is kept; the rows autotune_f0 and autotune_stability stand in the pending list for ff_cold.
