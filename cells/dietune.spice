@@ -31,6 +31,8 @@ xup_probe logic_probe vddd_good probe vddd vdd vss levelup
 * C_m, the memory gate and the comparator's sampling nodes stay driven in manual mode; reset
 * passes an inverter and a nand, integrate a nand and an inverter, so their edges keep the
 * levelups' skew
+* gates of minimum length, each PMOS twice its NMOS for equal edges at about 20 fF of line;
+* the two-high stacks at 2u so that the nand's edge keeps pace with the inverter's
 xrsti_n reset_upb reset_up vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrsti_p reset_upb reset_up vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrstn_a reset_m reset_upb rstns vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -36,6 +36,8 @@ The filter is the two-CCCDBA, two-CCCDA, two-grounded-capacitor biquad of Tsukut
 
 In manual mode the codes are static pins and the trim is a procedure of the system. In tune mode the loop compares the master's time constant R C_m with 500 ns of the clock once a microsecond, searches the code by successive approximation from code 256 and then tracks it one code at a time. A half-LSB probe current into the master only lets it read the master at the code minus and plus half an LSB while the filter stays at its code, so the code rounds to the nearest one and holds once locked. The Q code stays on its pins in both modes.
 
+The Tune mode section and the figures marked "with the loop" come from runs of the IP with the loop in its top level. The other sections keep the first release's runs, made on the filter before the loop was added; the run with the loop moved the manual-mode rows as the README's Results give them.
+
 ## Pins
 
 | pin | direction | description |

@@ -246,3 +246,7 @@ The noise and function rows are met by the changed design, and every row of the 
 **The shape error reached 15.02% at ff_cold with the loop in the top level.** The sign-off run on a clean clone read 15.02% at ff_cold at the trimmed code 68 against the 15% limit, where the first release read 12.9% at its trimmed code 66. With the loop in place the untrimmed f0 at ff_cold fell from 1188 to 1166 kHz and Q at the trimmed code rose from 1.044 to 1.055, so the trim picked a higher code. The change is not yet analysed; the bias distributor's pbias line now also feeds the master's output, the probe stacks and the support's fixed current. The row stands in the pending list.
 
 **The loop bench's co-simulation check voided ff_cold.** With the digital clock, the ff_cold run printed one "time reversal" of 3.0 ns, which the bench's bound of 2 ns rejects, although its lock record shows a lock at 18.4 us and code 67 held. The bound is kept; the rows autotune_f0 and autotune_stability stand in the pending list for ff_cold.
+
+**The headroom figure read the missing-clock detector.** The range bench's smallest VDS - Vdsat at f0 code 511 and Q code 31 read -1605 to -2081 mV in the sign-off run on a clean clone, all in the missing-clock detector's timing device (xclock.xtimeain), which sits at the top beside the clock pin and so escaped the rule that leaves out the loop's devices under xloop. That device is meant to sit out of saturation with the clock stopped. The figure now leaves out xclock as well (test in tests/test_benches.py).
+
+**The model bench ran out of time at ss_hot.** In the same run, with twelve simulations on the 8-core machine, the model bench at ss_hot had not finished after its 30 minutes, so model_f0 had no value there; at tt it read 0.14%. The loop's cells, which the model keeps as transistors, make every filter deck of the fit heavier. The bench now has 60 minutes.
