@@ -8,16 +8,19 @@ riref vdd iref 10meg
 xdut iref f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8 qc0 qc1 qc2 qc3 qc4 probe
 + if0a if0b iq ix0 is1 is2 is3 if0m im vdd 0 bias
 
-* code drivers, set from the loop below
-vf0 df0 0 0
-vf1 df1 0 0
-vf2 df2 0 0
-vf3 df3 0 0
-vf4 df4 0 0
-vf5 df5 0 0
-vf6 df6 0 0
-vf7 df7 0 0
-vf8 df8 0 0
+* code drivers: one swept source carries the code, and each line takes its bit, so that
+* the dc sweep starts every code from the last one; the half LSB keeps floor() off the
+* sweep's rounding
+vcode code 0 0
+bf0 df0 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+bf1 df1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bf2 df2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bf3 df3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bf4 df4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bf5 df5 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+bf6 df6 0 v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+bf7 df7 0 v = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
+bf8 df8 0 v = {vdd} * (floor((v(code) + 0.5) / 256) - 2 * floor((v(code) + 0.5) / 512))
 rf0 df0 f0c0 1k
 rf1 df1 f0c1 1k
 rf2 df2 f0c2 1k
@@ -65,66 +68,27 @@ xlm if0m if0m 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlim im im 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .control
-* one operating point per code. Every plot is dropped after it is read, so an
-* operating point that fails leaves no i(vmeas_a) and is not counted as done.
-op
-let supply = v(vdd)
-set supply = "$&supply"
-set done = 0
-set falls = 0
-set minstep = 1000
-set previous = 0
-set code = 0
-destroy all
-let code = 0
-
-while code lt 512
-  let b0 = floor(code/1) - 2*floor(code/2)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b3 = floor(code/8) - 2*floor(code/16)
-  let b4 = floor(code/16) - 2*floor(code/32)
-  let b5 = floor(code/32) - 2*floor(code/64)
-  let b6 = floor(code/64) - 2*floor(code/128)
-  let b7 = floor(code/128) - 2*floor(code/256)
-  let b8 = floor(code/256) - 2*floor(code/512)
-  alter vf0 dc = $supply * b0
-  alter vf1 dc = $supply * b1
-  alter vf2 dc = $supply * b2
-  alter vf3 dc = $supply * b3
-  alter vf4 dc = $supply * b4
-  alter vf5 dc = $supply * b5
-  alter vf6 dc = $supply * b6
-  alter vf7 dc = $supply * b7
-  alter vf8 dc = $supply * b8
-  op
-
-  * steps in units of IREF/88; a current far from (code + 1) LSB is taken
-  * as a failed operating point
-  let lsb = i(vmeas_a) / (10u/88)
-  let sane = (lsb gt 0.5*($code + 1)) * (lsb lt 1.5*($code + 1))
-  let step = lsb - $previous
-  let down = step le 0
-  let falls = $falls + down * ($code gt 0)
-  let better = ($code gt 0) * (step lt $minstep)
-  let lowest = better * step + (1 - better) * $minstep
-  let done = $done + sane
-  set falls = "$&falls"
-  set minstep = "$&lowest"
-  set done = "$&done"
-  set previous = "$&lsb"
-  destroy all
-
-  let code = $code + 1
-  set code = "$&code"
-end
-
-let done = $done
-if done = 512
-  echo "falls = $falls"
-  echo "min_step_lsb = $minstep"
+* every code in one dc sweep. A point that the sweep's own iteration does not settle is
+* solved again from the start with gmin and source stepping, as an operating point is
+dc vcode 0 511 1
+let lsb = i(vmeas_a) / (10u/88)
+let codes = v(code)
+* steps in units of IREF/88; a current far from (code + 1) LSB is taken as a failed point
+let sane = (lsb gt 0.5*(codes + 1)) * (lsb lt 1.5*(codes + 1))
+let done = mean(sane) * length(sane)
+let step = lsb[1,511] - lsb[0,510]
+let falls = mean(step le 0) * length(step)
+let minstep = vecmin(step)
+let points = length(lsb)
+if points = 512
+  if done = 512
+    echo "falls = $&falls"
+    echo "min_step_lsb = $&minstep"
+  else
+    echo "error: $&done of 512 codes gave a plausible current"
+  end
 else
-  echo "error: $done of 512 operating points converged to a plausible current"
+  echo "error: the sweep gave $&points of 512 codes"
 end
 .endc
 

@@ -15,7 +15,11 @@ INTEGRATE_END = 875e-9
 # the comparator decides on the falling edge of strobe, at the end of cycle 14
 STROBE = 937.5e-9
 EDGE = 1e-9
+# a step of at most 2 ns between the controls' breakpoints: at the lock deck's 5 ns a code
+# change at the frame's start stopped the step on a DAC node at one or another of the eight
+# mismatch samples, and 2 ns ran all of them in 0.4 of the time that 0.5 ns took
 STEP = 0.5e-9
+STEP_LIMIT = 2e-9
 CONTROL_RESISTANCE = 1e3
 # the f0 outputs that the master does not use sit on diode loads, as in the bias cell's bench
 LOADS = {"if0a": (4, 2), "if0b": (4, 2), "iq": (8, 2), "ix0": (4, 2), "is1": (4, 2), "is2": (4, 2), "is3": (4, 2)}
@@ -84,7 +88,7 @@ def frames_body(frames):
               f"vintegrate dintegrate 0 {phase_wave(count, RESET_END, INTEGRATE_END, '{vdd}')}",
               f"rintegrate dintegrate integrate {CONTROL_RESISTANCE:g}",
               ".control",
-              f"tran {STEP:g} {count * FRAME:.12g}",
+              f"tran {STEP:g} {count * FRAME:.12g} 0 {STEP_LIMIT:g}",
               "let threshold = v(vhigh) - v(vlow)"]
     for index in range(count):
         start = index * FRAME

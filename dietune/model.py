@@ -260,13 +260,8 @@ def run_model(simulator):
         pairs.append((code, model_f0, transistor_f0))
     error, code = worst_error(pairs)
     print(f"worst f0 error at f0 code {code}")
-
-    # the thd bench's point at the trimmed code, on both netlists
-    model_thd = benches.lowpass_thd(model, f"model_thd_{trimmed}", trimmed)["lp_thd_pct"]
-    transistor_thd = benches.lowpass_thd(simulator, f"thd_{trimmed}", trimmed)["lp_thd_pct"]
-    figures["thd_model_pct"] = model_thd
-    figures["thd_transistor_pct"] = transistor_thd
-    figures["thd_ratio"] = model_thd / transistor_thd
+    # the model's THD against the transistors' is compared by the THD record, which takes it
+    # before it chooses the netlist of its sweep; the row judges f0 alone
     figures["f0_error_pct"] = error
     figures["runs"] = simulator.runs + model.runs
     return figures

@@ -204,6 +204,9 @@ class Loop:
         vddd = supply("vddd")
         body = "\n".join([
             ".control",
+            # XSPICE sets trtol to 1 in any deck with a digital device; the lock takes back the
+            # default of 7 that every analog deck of the project runs at
+            "set xtrtol=7",
             "save " + vectors.replace("v(", "").replace(")", ""),
             f"stop when v(locked) > {vddd / 2:.4g}",
             f"tran 1n {limit:.9g} 0 5n",

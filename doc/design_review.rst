@@ -319,7 +319,7 @@ The plan of the loop was reviewed once before the loop was built, from the requi
      - A one-code dead band toggles the code when the master reads the filter's own code
      - high
      - a half-LSB probe into the master only, in and out on alternate frames; the code moves only when both readings agree
-     - probe step 1.02 to 1.03 LSB over the corners (bias block bench); code span 0 after lock at tt, ss_cold and ss_hot once the bench's clock was made exact (tune bench at the four corners); ff_cold voided by the bench's co-simulation check, autotune_stability open there
+     - probe step 1.02 to 1.03 LSB over the corners (bias block bench); code span 0 after lock at the four corners once the bench's clock was made exact and the lock deck kept the analog step tolerance (tune bench, one corner a run)
    * - 19
      - The auto-mode budget did not close: mismatch, the source's 1 pF and lossy integration were left out
      - high
@@ -329,12 +329,12 @@ The plan of the loop was reviewed once before the loop was built, from the requi
      - Mode and supply changes left the code and the locked flag wrong
      - medium
      - tune is a vdd-level pin, the selector's select and the master's reset live in the vdd domain, the logic is held in reset while tune is low or a supply is not good, locked needs readings of both signs away from codes 0 and 511, and a missing-clock detector clears it
-     - the logic's self-checking bench passes every mode case (logic bench, 0 failures, 0 unknown outputs after reset); vddd on at 0.87 to 0.92 V with 93 to 109 mV of hysteresis, clock lost after 1.0 to 2.0 us (block benches); after a power-up with vddd at 0 the DAC takes the pins' code at tt, ss_cold and ss_hot (tune bench at the four corners; ff_cold voided before it)
+     - the logic's self-checking bench passes every mode case (logic bench, 0 failures, 0 unknown outputs after reset); vddd on at 0.87 to 0.92 V with 93 to 109 mV of hysteresis, clock lost after 1.0 to 2.0 us (block benches); after a power-up with vddd at 0 the DAC takes the pins' code at the four corners (tune bench, one corner a run)
    * - 21
      - The reset-to-lock bench would not fit CI
      - medium
      - search by successive approximation at about 1 us a decision, rows with the logic acting at the four corners without mismatch, mismatch by short transients of the master without the logic
-     - open: the search locks at 18.4 to 20.4 us, and the bench takes 45 minutes of CPU a corner with twelve runs on the machine (tune bench at the four corners), after the step control's charge floor was raised to 100 fC; tune_bench_cpu in the pending list
+     - open: the search locks at 18.4 to 20.4 us, and the bench takes 33 to 37 minutes of CPU a corner with eight to eleven runs on the machine (tune bench, one corner a run), after the step control's charge floor was raised to 100 fC and the lock deck kept the analog step tolerance; tune_bench_cpu in the pending list
 
 Review of the first release
 ---------------------------

@@ -105,12 +105,12 @@ The untrimmed f0 at the nominal codes runs from 797 kHz (ss_hot) to 1166 kHz (ff
 
 ### Tune mode
 
-The loop's rows run at the four corners without mismatch, the logic acting by d_cosim (`signoff sim signoff/dietune.toml tune --corner tt,ss_cold,ss_hot,ff_cold`, schematic with the extracted core in all three CCCDBA instances), except the mismatch row, which runs the master at forced codes over eight fixed-seed samples at tt (tune_balance bench of the sign-off run), and the logic's rows (logic and flow benches of the sign-off run).
+The loop's rows run at the four corners without mismatch, the logic acting by d_cosim (`signoff sim signoff/dietune.toml tune --corner CORNER --samples 0`, one corner a run, schematic with the extracted core in all three CCCDBA instances), except the mismatch row, which runs the master at forced codes over eight fixed-seed samples at tt (tune_balance bench of the sign-off run), and the logic's rows (logic and flow benches of the sign-off run).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|
-| f0 at the code held once locked, from 1.0 MHz | 3% | 0.19% (code 91) | 0.71% (code 103) | 0.67% (code 127) | run voided | open at ff_cold |
-| code span from lock to the end of the run | 1 | 0 | 0 | 0 | run voided | open at ff_cold |
+| f0 at the code held once locked, from 1.0 MHz | 3% | 0.19% (code 91) | 0.71% (code 103) | 0.67% (code 127) | 0.76% (code 67) | met |
+| code span from lock to the end of the run | 1 | 0 | 0 | 0 | 0 | met |
 | f0 at the master's balance code, 8 mismatch samples | 3% | 0.20 to 3.09% | | | | missed |
 | failed checks of the logic's bench, unknown outputs after reset | 0, 0 | 0, 0 | | | | met |
 | routing, DRC and antenna violations of the logic | 0 | 0 | | | | met |
@@ -118,13 +118,13 @@ The loop's rows run at the four corners without mismatch, the logic acting by d_
 
 | aim | goal | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| lock time | 30 us | 18.4 us | 18.4 us | 20.4 us | 18.4 us (lock record) |
-| largest clock-related tone at any output, tune mode, no input | 10 nA | 0.21 nA | 0.20 nA | 0.20 nA | not run |
-| supply in tune mode | 1.3 mA at tt | 1422 uA | 1475 uA | 1709 uA | not run |
-| code at the DAC after a power-up with vddd at 0, against the pins | equal | equal | equal | equal | not run |
-| CPU time of the tune bench a corner | 5 to 8 min | 45 min | 45 min | 45 min | voided after the lock |
+| lock time | 30 us | 18.4 us | 18.4 us | 20.4 us | 18.4 us |
+| largest clock-related tone at any output, tune mode, no input | 10 nA | 0.21 nA | 0.20 nA | 0.20 nA | 0.20 nA |
+| supply in tune mode | 1.3 mA at tt | 1422 uA | 1475 uA | 1709 uA | 1247 uA |
+| code at the DAC after a power-up with vddd at 0, against the pins | equal | equal | equal | equal | equal |
+| CPU time of the tune bench a corner | 5 to 8 min | 33 min | 34 min | 36 min | 37 min |
 
-At ff_cold the bench's own check of the co-simulation voided the run: the logic once ran 3 ns ahead of the circuit, against the 2 ns that the bench allows, so the filter was not read there, although the lock record shows a lock at 18.4 us and code 67 held. The master matches the two integrators no better than they match each other, so the mismatch row misses at one sample of eight (3.09%). These rows stand in the pending list with their attempts. The tune bench's CPU time was measured with twelve runs on the 8-core machine; the lock takes 34 minutes of it.
+The lock deck keeps ngspice's analog step tolerance (trtol 7), which XSPICE would lower to 1 for the logic's digital devices; with it the logic never runs ahead of the circuit at any corner, where at trtol 1 a rejected step at a clock edge once left it 3 ns ahead at ff_cold and voided that run. The master matches the two integrators no better than they match each other, so the mismatch row misses at one sample of eight (3.09%), and the supply in tune mode misses its aim at tt; both stand in the pending list with their attempts. The tune bench's CPU time was measured with eight to eleven runs on the 8-core machine; the lock takes 22 to 24 minutes of it.
 
 Three planted faults are patches applied by `signoff run` to a copy of the project, each saying in its first lines that it is a deliberate test bug: `tests/faults/dac_bit7_copy.patch` (a wrong copy in the f0 DAC, caught by the dac_monotonic row), `tests/faults/bias_if0b_fingers.patch` (the f0 output mirror that feeds X3 drawn with 12 fingers of 16, which the bias cell's block bench does not read, so the fitted model's f0 parts from the transistors' and the model_f0 row fails) and `tests/faults/well_tap_span.patch` (n-well taps in long PMOS groups spaced too far apart for the latch-up distance, caught by DRC).
 
@@ -136,7 +136,7 @@ Records outside CI, each with the run that made it: `doc/crossings.md` (each blo
 
 A behavioural model in Verilog-A (`model/`, compiled by OpenVAF) stands in for each block: the CCCDBA, the CCCDA (X1), the input copier (X0), the summing mirror and the bias distributor, one module a block, each with the ports of its transistor cell. Each class-AB translinear terminal is written as its N and P halves, each an EKV current law from weak to strong inversion with its gate held by its diode (`model/law.vams`, and `dietune/law.py` for the fit), so the model distorts as the loops do. Its copies carry their gains for each half, their output conductance and their lag at 1 MHz, and the bias distributor is its law, I_f0 = gain (f0code + 1) IREF/88 with a gain that drifts with ln(code + 1), and I_Q = I_f0 (qcode + 3)/32 with each Q bit's weight. The capacitors stay the kit's cap_cmim with the series rppd.
 
-The `model` bench fits every parameter at its own corner from DC sweeps to +-20 uA and ac runs of each block on the same netlist (the extracted CCCDBA core included), builds the model filter from the fitted modules under the cells' names, and compares its f0 with the transistor filter's at the range_low code, the trimmed code and code 511. It also prints both netlists' low-pass THD at the thd bench's point. `make model` compiles the modules to build/model for design work. The records that only the model can make are `make sweep` (f0 and Q at every code, `doc/code_sweep.md`, `doc/f0_code.png`, `doc/q_code.png`), `make spread` (the untrimmed f0 over corners and mismatch, `doc/spread.md`) and `make thd_record` (low-pass THD against amplitude and frequency, `doc/thd_record.md`).
+The `model` bench fits every parameter at its own corner from DC sweeps to +-20 uA and ac runs of each block on the same netlist (the extracted CCCDBA core included), builds the model filter from the fitted modules under the cells' names, and compares its f0 with the transistor filter's at the range_low code, the trimmed code and code 511. The model's low-pass THD against the transistors' is compared by the THD record, not by this bench. `make model` compiles the modules to build/model for design work. The records that only the model can make are `make sweep` (f0 and Q at every code, `doc/code_sweep.md`, `doc/f0_code.png`, `doc/q_code.png`), `make spread` (the untrimmed f0 over corners and mismatch, `doc/spread.md`) and `make thd_record` (low-pass THD against amplitude and frequency, `doc/thd_record.md`).
 
 ## CCCDBA layout
 

@@ -100,7 +100,7 @@ The other rows of this table are the first release's sign-off run, before the lo
 | supply current at tt, 3.3 V, nominal codes | 1.5 mA | 1362 uA | | sign-off run with the loop, extracted core |
 | 1 MHz tone after power-up, against the ideal | 1 dB | 0.31 dB | tt | sign-off run, extracted core |
 | power-up against the small-signal response | 1 dB | 0.10 to 0.16 dB | | sign-off run, extracted core |
-| shape error of the five outputs, f0/4 to 4 f0 | 15% | 9.8 to 15.02% | ff_cold, code 68, missed | sign-off run with the loop, extracted core |
+| shape error of the five outputs, f0/4 to 4 f0 | 15% | 9.8 to 15.02% | ff_cold, code 68, missed | sign-off run of the redrawn core, extracted core |
 | band-pass ringing after a step | 1% | below 2e-4 % | | sign-off run, extracted core |
 | model f0 against the transistors | 2% | 0.12 to 0.78% | ss_hot | sign-off run, model and extracted core |
 | stretch: low-pass THD | 0.3% | 0.38 to 0.64% | ss_hot, missed | sign-off run, extracted core |
@@ -108,19 +108,19 @@ The other rows of this table are the first release's sign-off run, before the lo
 
 ## Tune mode
 
-With tune high, vddd present and the clock running, the logic leaves reset, searches the code in nine frames of 1 us from code 256 and then tracks it. locked rises after eight consistent pairs of readings away from codes 0 and 511. The figures below are from the tune bench at the four corners (`signoff sim signoff/dietune.toml tune --corner tt,ss_cold,ss_hot,ff_cold`, schematic with the extracted CCCDBA core in all three instances, logic by d_cosim) and, for mismatch, the tune_balance bench at tt over eight fixed-seed samples.
+With tune high, vddd present and the clock running, the logic leaves reset, searches the code in nine frames of 1 us from code 256 and then tracks it. locked rises after eight consistent pairs of readings away from codes 0 and 511. The figures below are from the tune bench at the four corners (`signoff sim signoff/dietune.toml tune --corner CORNER --samples 0`, one corner a run, schematic with the extracted CCCDBA core in all three instances, logic by d_cosim) and, for mismatch, the tune_balance bench at tt over eight fixed-seed samples.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | lock time | 18.4 us | 18.4 us | 20.4 us | 18.4 us |
 | code held | 91 | 103 | 127 | 67 |
-| f0 at the code held, from 1.0 MHz | 0.19% | 0.71% | 0.67% | not read |
-| Q and band-pass peak gain there | 1.045, +0.16 dB | 1.032, -0.12 dB | 1.035, -0.15 dB | not read |
-| largest clock-related tone at any output | 0.21 nA | 0.20 nA | 0.20 nA | not read |
-| supply at vdd in tune mode | 1422 uA | 1475 uA | 1709 uA | not read |
-| code at the DAC after a power-up with vddd at 0 | the pins' | the pins' | the pins' | not read |
+| f0 at the code held, from 1.0 MHz | 0.19% | 0.71% | 0.67% | 0.76% |
+| Q and band-pass peak gain there | 1.045, +0.16 dB | 1.032, -0.12 dB | 1.035, -0.15 dB | 1.054, +0.46 dB |
+| largest clock-related tone at any output | 0.21 nA | 0.20 nA | 0.20 nA | 0.20 nA |
+| supply at vdd in tune mode | 1422 uA | 1475 uA | 1709 uA | 1247 uA |
+| code at the DAC after a power-up with vddd at 0 | the pins' | the pins' | the pins' | the pins' |
 
-At ff_cold the bench's check of the co-simulation voided the run after the lock (the logic ran 3 ns ahead of the circuit once, against 2 ns allowed), so the filter was not read there. Over eight mismatch samples at tt the master's balance code gives 0.20 to 3.09% (tune_balance bench), one sample past the 3% limit. The comparator's offset after auto-zero is -0.03 to +0.22 mV over eight samples at tt against a full scale of 487 to 586 mV (its block bench). The tones are read over 2 us of the whole IP in tune mode at the code held, with the logic's lines replayed and no input.
+The logic never ran ahead of the circuit at any corner (the bench's check allows 2 ns). Over eight mismatch samples at tt the master's balance code gives 0.20 to 3.09% (tune_balance bench), one sample past the 3% limit. The comparator's offset after auto-zero is -0.03 to +0.22 mV over eight samples at tt against a full scale of 487 to 586 mV (its block bench). The tones are read over 2 us of the whole IP in tune mode at the code held, with the logic's lines replayed and no input.
 
 ## Untrimmed f0 spread
 
@@ -239,8 +239,7 @@ A Verilog-A model of every block (model/, compiled by OpenVAF) is fitted at each
 
 ## Known limits
 
-- With the loop in the top level the shape error reaches 15.02% at ff_cold at the trimmed code 68, past the 15% limit (ac bench of the sign-off run).
-- In tune mode f0 at the code held is not yet read at ff_cold, where the tune bench's co-simulation check voided its run.
+- Since the core was redrawn the shape error reaches 15.02% at ff_cold at the trimmed code 68, past the 15% limit (ac bench of the sign-off run).
 - Over mismatch the loop's f0 reaches 3.09% at one sample of eight at tt, because the master matches the integrators no better than they match each other (tune_balance bench).
 - The supply in tune mode is 1422 uA at tt, above the 1.3 mA aim, and the master and comparator draw about 290 uA in manual mode too.
 - At f0 code 511 and Q code 31, X2's buffer feed keeps 96 mV above Vdsat at 3.0 V on the slow hot corner, 4 mV short of the 100 mV aim (range bench of the sign-off run, extracted core); X1 keeps about 109 mV there (its own reading in the record of the third headroom attempt).

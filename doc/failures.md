@@ -202,6 +202,8 @@ Each attempt has a record of its own in doc/attempts (the change, the run, the f
 | autotune_stability | 1 | first cut of the loop | no lock at ss_hot; span 0 to 1 at the other corners |
 | autotune_f0 | 2 | the logic's clock as a digital line in the loop bench | 0.19 to 0.71% at tt, ss_cold and ss_hot; ff_cold voided by the co-simulation check (3 ns against 2 ns) |
 | autotune_stability | 2 | the same | span 0 at tt, ss_cold and ss_hot; ff_cold voided |
+| autotune_f0 | 3 | the lock deck at the analog step tolerance (xtrtol 7) | 0.19 to 0.76% at the four corners, no time reversal; met |
+| autotune_stability | 3 | the same | span 0 at the four corners; met |
 
 The noise and function rows are met by the changed design, and every row of the specification that is built is met in `signoff run signoff/dietune.toml` on the schematic with the extracted CCCDBA core. The headroom aim of +100 mV at f0 code 511 and Q code 31 is met by X1 after its third attempt (+109 mV), and the filter misses it by 4 mV at ss_hot in X2's buffer feed (+96.1 mV), which stays in the pending list as x1_headroom. The third attempt at the THD stretch goal, made on the design before X1's third attempt, meets it on the schematic (0.18 to 0.28% at the four corners), but it was not adopted: it adds 164 uA of supply at tt, past the 1.2 mA aim of the changed design, takes the noise margin at ss_hot from 1.2 to 0.5 nA, and its layout was neither checked nor extracted. thd_stretch therefore stays a printed stretch miss, 0.38 to 0.64% in the adopted design.
 
@@ -233,7 +235,7 @@ The noise and function rows are met by the changed design, and every row of the 
 
 **The logic's image was not loaded from a folder with a capital in its path.** ngspice lowercases the netlist, quoted strings too, so a d_cosim model line that named /work/.../prof/D/tune_logic.vvp opened .../prof/d/tune_logic.vvp. Icarus printed "Unable to open input file", ngspice went on with no more than a warning of mismatched port counts, and the logic's outputs stayed at 0 for the whole run. The model line now names the image by its file name alone, which ngspice opens from the run folder where it starts, and a log with either message voids the run (tests in tests/test_logic.py and tests/test_sim.py).
 
-**The tune bench took 39 to 55 minutes of CPU for the lock alone at tt.** The four events of each frame (the master's phases, the strobe, and the code and probe at the frame's end) each took 200 to 400 time steps of 2 to 60 ps, about 1,480 points a frame, because the step control held the charge of every small node of the level shifters, the phase gates and the comparator's latch to its floor of 10 fC (chgtol). Runs of the first 2 us of the lock deck at tt gave 3,419 points at the default, 1,736 with the relative tolerance at 1e-3, 995 with the charge floor at 1 pC, and no change with trtol at 20. The lock deck now sets the floor at 100 fC. A floor of 1 pC ran the whole lock at tt in 20,493 points and 21 minutes of CPU with three other runs on the machine, against 56,803 points and 55 minutes, with the same nine search codes and the same lock time (18.44 us), but its step failed at ff_cold at 2.44 us ("timestep too small"), where the floor of 100 fC runs on. ngspice integrates charge, so what a switch leaves on a node is kept whatever the step; the master's output at the end of the first integration at tt agrees within 6 uV (0.001% of the 0.5 V full scale) between the floors of 10 and 100 fC. Note that XSPICE sets trtol to 1 whenever the deck holds a digital device, so trtol cannot relax the step.
+**The tune bench took 39 to 55 minutes of CPU for the lock alone at tt.** The four events of each frame (the master's phases, the strobe, and the code and probe at the frame's end) each took 200 to 400 time steps of 2 to 60 ps, about 1,480 points a frame, because the step control held the charge of every small node of the level shifters, the phase gates and the comparator's latch to its floor of 10 fC (chgtol). Runs of the first 2 us of the lock deck at tt gave 3,419 points at the default, 1,736 with the relative tolerance at 1e-3, 995 with the charge floor at 1 pC, and no change with trtol at 20. The lock deck now sets the floor at 100 fC. A floor of 1 pC ran the whole lock at tt in 20,493 points and 21 minutes of CPU with three other runs on the machine, against 56,803 points and 55 minutes, with the same nine search codes and the same lock time (18.44 us), but its step failed at ff_cold at 2.44 us ("timestep too small"), where the floor of 100 fC runs on. ngspice integrates charge, so what a switch leaves on a node is kept whatever the step; the master's output at the end of the first integration at tt agrees within 6 uV (0.001% of the 0.5 V full scale) between the floors of 10 and 100 fC. XSPICE sets trtol to 1 whenever the deck holds a digital device, so `.options trtol` did not relax the step; the control variable xtrtol does, and the lock deck now sets it to 7 (see Sign-off run time).
 
 **The code moved after lock at tt.** With the charge floor at 10 fC the loop locked at code 90 and moved to 91, 90 and 91 again in the 20 us after lock (span 1, so autotune_stability holds); with the floor at 1 pC it held 91 from the search's last step. The two runs read the master differently at code 90.5, so its balance at tt lies within the step control's error of that half code. The probe gives a dead band of one code by design, so a balance that falls on a half code can still move the code by one, rarely; the search's rounding puts f0 within half a code either way.
 
@@ -243,10 +245,21 @@ The noise and function rows are met by the changed design, and every row of the 
 
 **The supply in tune mode is 1422 uA at tt.** The master with its support draws about 270 uA (a full CCCDBA core of 196 uA, the amplifier, the string and the followers), the comparator 23 uA and the detectors and level shifters a few uA, against the 200 uA that the plan gave the loop, so tune mode misses its 1.3 mA aim (tune bench). The master and comparator also stay powered in manual mode.
 
-**The shape error reached 15.02% at ff_cold with the loop in the top level.** The sign-off run on a clean clone read 15.02% at ff_cold at the trimmed code 68 against the 15% limit, where the first release read 12.9% at its trimmed code 66. With the loop in place the untrimmed f0 at ff_cold fell from 1188 to 1166 kHz and Q at the trimmed code rose from 1.044 to 1.055, so the trim picked a higher code. The change is not yet analysed; the bias distributor's pbias line now also feeds the master's output, the probe stacks and the support's fixed current. The row stands in the pending list.
+**The shape error reached 15.02% at ff_cold after the core was redrawn.** The sign-off run on a clean clone read 15.02% at ff_cold at the trimmed code 68 against the 15% limit, where the first release read 12.9% at its trimmed code 66; the untrimmed f0 at ff_cold fell from 1188 to 1166 kHz and Q at the trimmed code rose from 1.044 to 1.055. The trim bench at tt, on the schematic with the extracted core, reads f0 at code 87 as 991.96 kHz on the first release's netlist (trimmed code 88), and 974.39 kHz both on the redrawn core without the loop and on the present top level with the loop (trimmed code 91), so the 1.8% fall comes from the redrawn core, not from the loop: its dummies now carry the outer nets of their islands, and their capacitance lies on the CCCDBA's internal nodes. The row stands in the pending list until the core's dummy nets are revisited.
 
-**The loop bench's co-simulation check voided ff_cold.** With the digital clock, the ff_cold run printed one "time reversal" of 3.0 ns, which the bench's bound of 2 ns rejects, although its lock record shows a lock at 18.4 us and code 67 held. The bound is kept; the rows autotune_f0 and autotune_stability stand in the pending list for ff_cold.
+**The loop bench's co-simulation check voided ff_cold.** With the digital clock, the ff_cold run printed one "time reversal" of 3.0 ns, which the bench's bound of 2 ns rejects, although its lock record shows a lock at 18.4 us and code 67 held. The bound is kept. The reversals fell at the end of the step that reached a clock edge, where the circuit then rejected that step. With the lock deck at trtol 7 (attempt 3), no reversal is printed at any corner, and the ff_cold run locks at 18.44 us with code 67 held and f0 0.76% from 1.0 MHz (tune bench, ff_cold).
 
 **The headroom figure read the missing-clock detector.** The range bench's smallest VDS - Vdsat at f0 code 511 and Q code 31 read -1605 to -2081 mV in the sign-off run on a clean clone, all in the missing-clock detector's timing device (xclock.xtimeain), which sits at the top beside the clock pin and so escaped the rule that leaves out the loop's devices under xloop. That device is meant to sit out of saturation with the clock stopped. The figure now leaves out xclock as well (test in tests/test_benches.py).
 
 **The model bench ran out of time at ss_hot.** In the same run, with twelve simulations on the 8-core machine, the model bench at ss_hot had not finished after its 30 minutes, so model_f0 had no value there; at tt it read 0.14%. The loop's cells, which the model keeps as transistors, make every filter deck of the fit heavier. The bench now has 60 minutes.
+
+## Sign-off run time
+
+**The sign-off run on a clean clone did not end within CI's two hours.** The loop's cells sit in every deck of the whole IP, and its benches were long. Runs of single benches at tt, one ngspice run a bench and eight runs on the 8-core machine (`signoff sim signoff/dietune.toml BENCH --corner tt --samples 0`), read 221 s of CPU for ac, 225 s for trim, 366 s for noise, 393 s for range, 518 s for thd, 527 s for step, 615 s for tran, 689 s for model, 306 s for dac and 485 s for tune_balance a sample, and the tune bench took 45 minutes a corner. Each operating point of the whole IP takes 1,505 Newton iterations of dynamic gmin stepping at about 19 ms each, where the first release's took 880 at about 10 ms (op of the ac deck at tt, at code 92 on the present netlist and at code 87 on the first release's); a deck's parsing adds 11 s. With the rows' order, the tune bench's four corners start last, so they set the run's end. Changes:
+
+- The lock deck sets trtol back to 7 (`set xtrtol=7`), the value of every analog deck of the project, which XSPICE lowers to 1 in any deck with a digital device. The lock at tt then took 17,787 points and 1,322 s of CPU, with the same nine search codes, the lock at 18.44 us and code 91 held, and no time reversal of the logic (one of 0.37 ns before); the whole tune bench took 1,983 s at tt with eight to ten runs on the machine (tune bench, tt).
+- tune_balance steps at most 2 ns between the controls' breakpoints in place of 0.5 ns: 182 s a sample against 485 s at tt, with the same balance code and f0 error at each of the eight samples (0.20 to 3.09%; tune_balance bench, tt, eight samples). The lock deck's 5 ns ran the nominal deck in 126 s, each reading within 0.06 mV of the 0.5 ns run (a half code moves the ramp by 3.9 mV), but a code change at a frame's start stopped the step ("timestep too small") on a DAC node at sample 6 with a print step of 1 ns and at sample 5 with 0.5 ns; with the lock deck's charge floor of 100 fC as well it failed on the nominal deck. A limit of 1 ns also ran all eight samples, in 249 s a sample.
+- The dac bench takes all 512 codes in one dc sweep of a code source, each code line a B source of its bit, so every code starts from the last one; 182 of the 512 points still fall back to gmin stepping. It took 145 s against 306 s at tt, with no fall and the smallest step at 1.0043 LSB against 1.0039 LSB, and the planted bit-7 fault still reads 2 falls (dac bench, tt).
+- The model bench no longer runs the low-pass THD pair of the model and the transistors; the THD record compares them before it chooses its netlist, and the row judges f0 alone.
+
+Options that did not shorten the operating point, each tried on the ac deck at code 92 at tt: the default solver (1,682 iterations); rshunt at 1e12 (1,543); noopiter, gminsteps=1, srcsteps=1 or itl1=400 (1,502 to 1,505); gmin at 1e-10 or 1e-9 (1,493 and 1,484); gminfactor 3 or 100 (1,844 and 1,342); itl2 from 10 to 200 (954 to 2,842, with no order); gminsteps=0 or spice3 gmin stepping (no solution); nodesets from the solution at another code (1,597, the stepping starts all the same). The bias distributor alone needs gmin stepping at every code, and its half-LSB probe stack nearly doubles the iterations there (797 against 470).
