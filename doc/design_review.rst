@@ -334,7 +334,7 @@ The plan of the loop was reviewed once before the loop was built, from the requi
      - The reset-to-lock bench would not fit CI
      - medium
      - search by successive approximation at about 1 us a decision, rows with the logic acting at the four corners without mismatch, mismatch by short transients of the master without the logic
-     - open: the search locks at 18.4 to 20.4 us, and the bench takes 33 to 37 minutes of CPU a corner with eight to eleven runs on the machine (tune bench, one corner a run), after the step control's charge floor was raised to 100 fC and the lock deck kept the analog step tolerance; tune_bench_cpu in the pending list
+     - open: the search locks at 18.4 to 20.4 us, and the bench takes 30 to 31 minutes of CPU a corner (tune bench of the sign-off run on a clean clone), after the step control's charge floor was raised to 100 fC and the lock deck kept the analog step tolerance; tune_bench_cpu in the pending list
 
 Review of the first release
 ---------------------------

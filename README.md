@@ -77,7 +77,7 @@ The logic is rtl/tune.sv with its two synchronisers (rtl/tune_sync.sv); rtl/tune
 
 The datasheet of the IP, with every figure's run and source, is `doc/datasheet.md`.
 
-Every figure below is from `signoff run signoff/dietune.toml` as `.ci/run` runs it on a clean clone (the commit before the loop bench's digital clock, whose change touches only the tune bench), on the transistor netlists with the extracted CCCDBA core (C only) in all three CCCDBA instances and the other cells from their schematics, at the four corners of the specification (tt; ss at 3.0 V, 0 and 70 C with the slow passives; ff at 3.6 V, 0 C with the fast passives), with fixed-seed mismatch where a row asks for it. The rows noise, thd and function are the worse of the nominal codes and the code that the trim picks at that corner.
+Every figure below is from `signoff run signoff/dietune.toml` as `.ci/run` runs it on a clean clone with an empty HOME (the commit that gave the lock deck its analog step tolerance), on the transistor netlists with the extracted CCCDBA core (C only) in all three CCCDBA instances and the other cells from their schematics, at the four corners of the specification (tt; ss at 3.0 V, 0 and 70 C with the slow passives; ff at 3.6 V, 0 C with the fast passives), with fixed-seed mismatch where a row asks for it. The rows noise, thd and function are the worse of the nominal codes and the code that the trim picks at that corner.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
@@ -97,15 +97,15 @@ Every figure below is from `signoff run signoff/dietune.toml` as `.ci/run` runs 
 | power-up against the small-signal response | 1 dB | 0.17 dB | tt | met |
 | shape error of the five outputs, f0/4 to 4 f0 | 15% | 15.02% | ff_cold, code 68 | missed |
 | band-pass ringing after a step, code 511 and the highest Q | 1% | below 2e-4 % | every corner | met |
-| model f0 against the transistors, range_low, trimmed and top codes | 2% | 0.14% at tt | ss_hot timed out at 30 minutes, now given 60 | not read at ss_hot |
+| model f0 against the transistors, range_low, trimmed and top codes | 2% | 0.77% | ss_hot | met |
 | stretch: low-pass THD | 0.3% | 0.67% | ss_hot | missed |
 | stretch: f0 drift, 0 to 70 C | 10% | 12.8% | ff_cold | missed |
 
-The untrimmed f0 at the nominal codes runs from 797 kHz (ss_hot) to 1166 kHz (ff_cold), and the trim picks codes 68 (ff_cold) to 126 (ss_hot) and lands within 0.19% of 1.0 MHz (same run). The highest Q that the codes allow (f0 code 0, Q code 0) is 7.5 to 8.4. At f0 code 511 and Q code 31 the first release read the smallest VDS - Vdsat at +96 mV (ss_hot, in X2's buffer feed) to +161 mV (tt), against an aim of +100 mV (listed as x1_headroom); X1's own smallest margin there is +109 mV. In this run the headroom figure read the missing-clock detector's timing device, which the figure now leaves out with the loop's other devices. Every row that is not met, and every part of the specification not yet built, stands in `signoff/pending` with its reason.
+The untrimmed f0 at the nominal codes runs from 797 kHz (ss_hot) to 1166 kHz (ff_cold), and the trim picks codes 68 (ff_cold) to 126 (ss_hot) and lands within 0.19% of 1.0 MHz (same run). The highest Q that the codes allow (f0 code 0, Q code 0) is 7.5 to 8.4. At f0 code 511 and Q code 31 the smallest VDS - Vdsat reads +96.1 mV (ss_hot, in X2's buffer feed) to +161.1 mV (tt) in the same run, as in the first release, against an aim of +100 mV (listed as x1_headroom); X1's own smallest margin there is +109 mV. The figure leaves out the loop's devices and the missing-clock detector, whose timing device is meant to sit out of saturation with the clock stopped. Every row that is not met, and every part of the specification not yet built, stands in `signoff/pending` with its reason.
 
 ### Tune mode
 
-The loop's rows run at the four corners without mismatch, the logic acting by d_cosim (`signoff sim signoff/dietune.toml tune --corner CORNER --samples 0`, one corner a run, schematic with the extracted core in all three CCCDBA instances), except the mismatch row, which runs the master at forced codes over eight fixed-seed samples at tt (tune_balance bench of the sign-off run), and the logic's rows (logic and flow benches of the sign-off run).
+The loop's rows run at the four corners without mismatch, the logic acting by d_cosim (tune bench of the same sign-off run, schematic with the extracted core in all three CCCDBA instances), except the mismatch row, which runs the master at forced codes over eight fixed-seed samples at tt (tune_balance bench), and the logic's rows (logic and flow benches).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|
@@ -122,9 +122,9 @@ The loop's rows run at the four corners without mismatch, the logic acting by d_
 | largest clock-related tone at any output, tune mode, no input | 10 nA | 0.21 nA | 0.20 nA | 0.20 nA | 0.20 nA |
 | supply in tune mode | 1.3 mA at tt | 1422 uA | 1475 uA | 1709 uA | 1247 uA |
 | code at the DAC after a power-up with vddd at 0, against the pins | equal | equal | equal | equal | equal |
-| CPU time of the tune bench a corner | 5 to 8 min | 33 min | 34 min | 36 min | 37 min |
+| CPU time of the tune bench a corner | 5 to 8 min | 31 min | 30 min | 30 min | 30 min |
 
-The lock deck keeps ngspice's analog step tolerance (trtol 7), which XSPICE would lower to 1 for the logic's digital devices; with it the logic never runs ahead of the circuit at any corner, where at trtol 1 a rejected step at a clock edge once left it 3 ns ahead at ff_cold and voided that run. The master matches the two integrators no better than they match each other, so the mismatch row misses at one sample of eight (3.09%), and the supply in tune mode misses its aim at tt; both stand in the pending list with their attempts. The tune bench's CPU time was measured with eight to eleven runs on the 8-core machine; the lock takes 22 to 24 minutes of it.
+The lock deck keeps ngspice's analog step tolerance (trtol 7), which XSPICE would lower to 1 for the logic's digital devices; with it the logic never runs ahead of the circuit at any corner, where at trtol 1 a rejected step at a clock edge once left it 3 ns ahead at ff_cold and voided that run. The master matches the two integrators no better than they match each other, so the mismatch row misses at one sample of eight (3.09%), and the supply in tune mode misses its aim at tt; both stand in the pending list with their attempts. The tune bench's CPU time was read in the sign-off run, four to eight runs on the 8-core machine; the lock takes 20 to 21 minutes of it.
 
 Three planted faults are patches applied by `signoff run` to a copy of the project, each saying in its first lines that it is a deliberate test bug: `tests/faults/dac_bit7_copy.patch` (a wrong copy in the f0 DAC, caught by the dac_monotonic row), `tests/faults/bias_if0b_fingers.patch` (the f0 output mirror that feeds X3 drawn with 12 fingers of 16, which the bias cell's block bench does not read, so the fitted model's f0 parts from the transistors' and the model_f0 row fails) and `tests/faults/well_tap_span.patch` (n-well taps in long PMOS groups spaced too far apart for the latch-up distance, caught by DRC).
 

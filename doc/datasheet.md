@@ -102,13 +102,13 @@ The other rows of this table are the first release's sign-off run, before the lo
 | power-up against the small-signal response | 1 dB | 0.10 to 0.16 dB | | sign-off run, extracted core |
 | shape error of the five outputs, f0/4 to 4 f0 | 15% | 9.8 to 15.02% | ff_cold, code 68, missed | sign-off run of the redrawn core, extracted core |
 | band-pass ringing after a step | 1% | below 2e-4 % | | sign-off run, extracted core |
-| model f0 against the transistors | 2% | 0.12 to 0.78% | ss_hot | sign-off run, model and extracted core |
+| model f0 against the transistors | 2% | 0.14 to 0.77% | ss_hot | sign-off run with the loop, model and extracted core |
 | stretch: low-pass THD | 0.3% | 0.38 to 0.64% | ss_hot, missed | sign-off run, extracted core |
 | stretch: f0 drift at a fixed code, 0 to 70 C | 10% | 12.3 to 12.8% | ff_cold, missed | sign-off run, extracted core |
 
 ## Tune mode
 
-With tune high, vddd present and the clock running, the logic leaves reset, searches the code in nine frames of 1 us from code 256 and then tracks it. locked rises after eight consistent pairs of readings away from codes 0 and 511. The figures below are from the tune bench at the four corners (`signoff sim signoff/dietune.toml tune --corner CORNER --samples 0`, one corner a run, schematic with the extracted CCCDBA core in all three instances, logic by d_cosim) and, for mismatch, the tune_balance bench at tt over eight fixed-seed samples.
+With tune high, vddd present and the clock running, the logic leaves reset, searches the code in nine frames of 1 us from code 256 and then tracks it. locked rises after eight consistent pairs of readings away from codes 0 and 511. The figures below are from the tune bench of the sign-off run at the four corners (schematic with the extracted CCCDBA core in all three instances, logic by d_cosim) and, for mismatch, the tune_balance bench at tt over eight fixed-seed samples.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -235,7 +235,7 @@ Only the CCCDBA core is drawn. The other figures are an estimate and carry its u
 
 ## Model
 
-A Verilog-A model of every block (model/, compiled by OpenVAF) is fitted at each corner to DC sweeps to +-20 uA and ac runs of the blocks on the same netlist. Its f0 agrees with the transistors within 0.78% at the range_low, trimmed and top codes at every corner, its Q within 0.8%, and its low-pass THD reads 1.4 to 1.7 times the transistors' (model bench of the sign-off run; budget.md tables each corner). The code sweep, the untrimmed spread over mismatch and the THD record are taken on it.
+A Verilog-A model of every block (model/, compiled by OpenVAF) is fitted at each corner to DC sweeps to +-20 uA and ac runs of the blocks on the same netlist. Its f0 agrees with the transistors within 0.77% at the range_low, trimmed and top codes at every corner (model bench of the sign-off run) and its Q within 0.8% (budget.md tables each corner), and its low-pass THD reads 1.4 to 1.7 times the transistors' at the thd bench's point (THD record). The code sweep, the untrimmed spread over mismatch and the THD record are taken on it.
 
 ## Known limits
 

@@ -263,3 +263,5 @@ The noise and function rows are met by the changed design, and every row of the 
 - The model bench no longer runs the low-pass THD pair of the model and the transistors; the THD record compares them before it chooses its netlist, and the row judges f0 alone.
 
 Options that did not shorten the operating point, each tried on the ac deck at code 92 at tt: the default solver (1,682 iterations); rshunt at 1e12 (1,543); noopiter, gminsteps=1, srcsteps=1 or itl1=400 (1,502 to 1,505); gmin at 1e-10 or 1e-9 (1,493 and 1,484); gminfactor 3 or 100 (1,844 and 1,342); itl2 from 10 to 200 (954 to 2,842, with no order); gminsteps=0 or spice3 gmin stepping (no solution); nodesets from the solution at another code (1,597, the stepping starts all the same). The bias distributor alone needs gmin stepping at every code, and its half-LSB probe stack nearly doubles the iterations there (797 against 470).
+
+After these changes `.ci/run` on a clean clone with an empty HOME passed in 5762 s (96 minutes) and 511 CPU-minutes on the 8-core machine, with SIGNOFF PASS for cccdba and SIGNOFF OPEN for dietune, whose two failing rows (function and autotune_f0_mismatch) stand in the pending list: the sign-off rows took 3951 s, of which the tune bench's four corners, submitted last in the rows' order, took their last 30 to 31 minutes, and the planted faults 1779 s, most of it the model bench's rerun at four corners. The 30-minute aim stays in the pending list as ci_time.
