@@ -121,9 +121,10 @@ xsbs bsin ibs is2 vdd vss vmid summer
 xsap apin iap is3 vdd vss vmid summer
 
 * integrating capacitors, four cap_cmim plates each, repeated rather than m
-* 22.0 pF each at 1.5 fF/um2; the rppd in series (about 300 ohm) gives a phase lead of w0 R C, 0.041 rad at 1 MHz, against the lag of the mirrors
-xr1 z1 z1c vss rppd w=2u l=2u
-xr2 z2 z2c vss rppd w=2u l=2u
+* 22.0 pF each at 1.5 fF/um2; the rppd in series (358 ohm at tt) gives a phase lead of w0 R C, 0.049 rad at 1 MHz, against
+* the lag of the mirrors and of the core's dummies, which carry their islands' outer nets
+xr1 z1 z1c vss rppd w=2u l=2.5u
+xr2 z2 z2c vss rppd w=2u l=2.5u
 xc1a z1c vss cap_cmim w=60.6u l=60.6u
 xc1b z1c vss cap_cmim w=60.6u l=60.6u
 xc1c z1c vss cap_cmim w=60.6u l=60.6u

@@ -24,7 +24,7 @@ The filter is the two-CCCDBA, two-CCCDA, two-grounded-capacitor biquad of Tsukut
 | block | cell | function |
 |---|---|---|
 | X0 | cccda_input | input copier, a class-AB input loop at a fixed bias (input resistance 1.5 kohm at tt, 1.3 to 1.7 kohm at the crossings, see Input) with four copies of -I_in |
-| X3, X2 | cccdba | the two integrators on C1 and C2 (22.0 pF of cap_cmim each, with about 300 ohm of rppd in series), at the f0 current |
+| X3, X2 | cccdba | the two integrators on C1 and C2 (22.0 pF of cap_cmim each, with 358 ohm of rppd in series at tt), at the f0 current |
 | X1 | cccda | the damping terminal on z1 at the Q current, with five copies of the band-pass current |
 | xshp, xsbs, xsap | summer | class-AB summing mirrors of the high-pass, band-stop and all-pass outputs |
 | xbias | bias | the f0 DAC, I_f0 = (f0code + 1) IREF/88, and the Q DAC, I_Q = I_f0 (qcode + 3)/32, with a third f0 output and a half-LSB probe for the master |
@@ -82,7 +82,7 @@ At the corners the procedure picks codes 66 (ff_cold) to 122 (ss_hot) in 3 to 13
 
 Every row of the specification below is from `signoff run signoff/dietune.toml` (the sign-off run), on the transistor netlists with the extracted CCCDBA core (C only) in all three CCCDBA instances and the other cells from their schematics, at the four corners: tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, 0 and 70 C, slow passives) and ff_cold (3.6 V, 0 C, fast passives). The rows noise, thd and function are the worse of the nominal code and the trimmed code.
 
-The other rows of this table are the first release's sign-off run, before the loop was added; the run with the loop (README, Results) moved each of them by little and kept it met.
+The other rows of this table are the first release's sign-off run, before the loop was added; the run with the loop (README, Results) moved each of them by little and kept it met. The longer series rppd of the integrators (function, attempt 5) moves Q at the trimmed code to 1.014 to 1.043 and the band-pass peak gain to -0.33 to +0.34 dB (ac bench at the four corners, extracted core).
 
 | figure | limit | result | where | source |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ The other rows of this table are the first release's sign-off run, before the lo
 | supply current at tt, 3.3 V, nominal codes | 1.5 mA | 1362 uA | | sign-off run with the loop, extracted core |
 | 1 MHz tone after power-up, against the ideal | 1 dB | 0.31 dB | tt | sign-off run, extracted core |
 | power-up against the small-signal response | 1 dB | 0.10 to 0.16 dB | | sign-off run, extracted core |
-| shape error of the five outputs, f0/4 to 4 f0 | 15% | 9.8 to 15.02% | ff_cold, code 68, missed | sign-off run of the redrawn core, extracted core |
+| shape error of the five outputs, f0/4 to 4 f0 | 15% | 9.56 to 11.81% | ff_cold, code 68 | ac bench at the four corners after function attempt 5, extracted core |
 | band-pass ringing after a step | 1% | below 2e-4 % | | sign-off run, extracted core |
 | model f0 against the transistors | 2% | 0.14 to 0.77% | ss_hot | sign-off run with the loop, model and extracted core |
 | stretch: low-pass THD | 0.3% | 0.38 to 0.64% | ss_hot, missed | sign-off run, extracted core |
@@ -163,7 +163,7 @@ f0 follows the f0 code as about (code + 1)^0.6 near the nominal code and faster 
 
 ![Q against Q code at the trimmed f0 code, model](q_code.png)
 
-The band-pass peak gain falls with the f0 code, from +0.58 to +0.93 dB at code 0 to -0.90 to -1.60 dB at code 511, and leaves -1 dB above about code 310 at ss_cold, 360 at ss_hot and 445 at tt; ff_cold stays inside. The supply current rises with the f0 code from 451 uA at code 0 to 1072 uA at code 87 and 3.8 mA at code 511 at tt, because every loop and its copies run at the f0 current (`make curves`, codes bench, four corners, extracted core).
+The band-pass peak gain falls with the f0 code, from +0.58 to +0.93 dB at code 0 to -0.90 to -1.60 dB at code 511, and leaves -1 dB above about code 310 at ss_cold, 360 at ss_hot and 445 at tt; ff_cold stays inside. The supply current rises with the f0 code from 451 uA at code 0 to 1072 uA at code 87 and 3.8 mA at code 511 at tt, because every loop and its copies run at the f0 current (`make curves`, codes bench, four corners, extracted core). These curves precede function attempt 5, whose longer series rppd adds lead and lowers Q at code 511 to 0.93 to 0.98 (range bench), so the top codes' peak gain now lies lower; the codes bench was not re-run.
 
 ![Band-pass peak gain and supply current against f0 code](curve_codes.png)
 
@@ -239,7 +239,6 @@ A Verilog-A model of every block (model/, compiled by OpenVAF) is fitted at each
 
 ## Known limits
 
-- Since the core was redrawn the shape error reaches 15.02% at ff_cold at the trimmed code 68, past the 15% limit (ac bench of the sign-off run).
 - Over mismatch the loop's f0 reaches 3.09% at one sample of eight at tt, because the master matches the integrators no better than they match each other (tune_balance bench).
 - The supply in tune mode is 1422 uA at tt, above the 1.3 mA aim, and the master and comparator draw about 290 uA in manual mode too.
 - At f0 code 511 and Q code 31, X2's buffer feed keeps 96 mV above Vdsat at 3.0 V on the slow hot corner, 4 mV short of the 100 mV aim (range bench of the sign-off run, extracted core); X1 keeps about 109 mV there (its own reading in the record of the third headroom attempt).

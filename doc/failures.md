@@ -150,7 +150,7 @@ Figures are from the schematic of every cell unless the extracted core is named;
 
 ## Datasheet curves
 
-**Band-pass peak gain outside +-1 dB at the top codes.** The peak gain falls with the f0 code at every corner, from +0.60 to +0.95 dB at code 0 to -0.85 to -1.45 dB at code 511, and crosses -1 dB from about code 330 (ss_cold), 375 (ss_hot) and 470 (tt), while Q falls from 1.16 to 0.84 to 0.90 (codes bench of `make curves`, extracted core; the model's code sweep agrees). The cause was not traced by a run. The likely one is the balance of the series rppd's lead, which grows in proportion to f0, against the mirrors' lag, which shrinks as their bias rises, so that the lead wins toward code 511 and the lag toward code 0. After X1's third headroom attempt the same bench reads -0.90 to -1.60 dB at code 511, crossing -1 dB from about code 310 (ss_cold). The bp_gain row judges the trimmed code only, where it holds. Not fixed; the datasheet gives the curve.
+**Band-pass peak gain outside +-1 dB at the top codes.** The peak gain falls with the f0 code at every corner, from +0.60 to +0.95 dB at code 0 to -0.85 to -1.45 dB at code 511, and crosses -1 dB from about code 330 (ss_cold), 375 (ss_hot) and 470 (tt), while Q falls from 1.16 to 0.84 to 0.90 (codes bench of `make curves`, extracted core; the model's code sweep agrees). The cause was not traced by a run. The likely one is the balance of the series rppd's lead, which grows in proportion to f0, against the mirrors' lag, which shrinks as their bias rises, so that the lead wins toward code 511 and the lag toward code 0. After X1's third headroom attempt the same bench reads -0.90 to -1.60 dB at code 511, crossing -1 dB from about code 310 (ss_cold). The bp_gain row judges the trimmed code only, where it holds. Not fixed; the datasheet gives the curve. Function attempt 5 added lead (series rppd at 358 ohm), which lowers Q at code 511 to 0.93 to 0.98 (range bench, four corners) and so lowers the top codes' peak gain further; the codes bench was not re-run on it.
 
 **f0 read against the source current moves with the source capacitance.** A 10 pF source beside the 100 kohm reads f0 3.8% low at the code trimmed with 1 pF, because X0's input resistance of 1.49 kohm and the source capacitance form a divider that lags 0.09 rad at 1 MHz. Against the current that reaches the pin, f0 stays at 1002.3 kHz (impedance bench of `make curves`, tt). Not fixed; the trim must be run with the application's own source, which the datasheet states.
 
@@ -202,6 +202,7 @@ Each attempt has a record of its own in doc/attempts (the change, the run, the f
 | autotune_stability | 1 | first cut of the loop | no lock at ss_hot; span 0 to 1 at the other corners |
 | autotune_f0 | 2 | the logic's clock as a digital line in the loop bench | 0.19 to 0.71% at tt, ss_cold and ss_hot; ff_cold voided by the co-simulation check (3 ns against 2 ns) |
 | autotune_stability | 2 | the same | span 0 at tt, ss_cold and ss_hot; ff_cold voided |
+| function | 5 | the integrators' series rppd from l = 2.0 to 2.5 um (293 to 358 ohm), for the redrawn core's lag | 11.81% at ff_cold, met |
 | autotune_f0 | 3 | the lock deck at the analog step tolerance (xtrtol 7) | 0.19 to 0.76% at the four corners, no time reversal; met |
 | autotune_stability | 3 | the same | span 0 at the four corners; met |
 
@@ -245,7 +246,7 @@ The noise and function rows are met by the changed design, and every row of the 
 
 **The supply in tune mode is 1422 uA at tt.** The master with its support draws about 270 uA (a full CCCDBA core of 196 uA, the amplifier, the string and the followers), the comparator 23 uA and the detectors and level shifters a few uA, against the 200 uA that the plan gave the loop, so tune mode misses its 1.3 mA aim (tune bench). The master and comparator also stay powered in manual mode.
 
-**The shape error reached 15.02% at ff_cold after the core was redrawn.** The sign-off run on a clean clone read 15.02% at ff_cold at the trimmed code 68 against the 15% limit, where the first release read 12.9% at its trimmed code 66; the untrimmed f0 at ff_cold fell from 1188 to 1166 kHz and Q at the trimmed code rose from 1.044 to 1.055. The trim bench at tt, on the schematic with the extracted core, reads f0 at code 87 as 991.96 kHz on the first release's netlist (trimmed code 88), and 974.39 kHz both on the redrawn core without the loop and on the present top level with the loop (trimmed code 91), so the 1.8% fall comes from the redrawn core, not from the loop: its dummies now carry the outer nets of their islands, and their capacitance lies on the CCCDBA's internal nodes. The row stands in the pending list until the core's dummy nets are revisited.
+**The shape error reached 15.02% at ff_cold after the core was redrawn.** The sign-off run on a clean clone read 15.02% at ff_cold at the trimmed code 68 against the 15% limit, where the first release read 12.9% at its trimmed code 66; the untrimmed f0 at ff_cold fell from 1188 to 1166 kHz and Q at the trimmed code rose from 1.044 to 1.055. The trim bench at tt, on the schematic with the extracted core, reads f0 at code 87 as 991.96 kHz on the first release's netlist (trimmed code 88), and 974.39 kHz both on the redrawn core without the loop and on the present top level with the loop (trimmed code 91), so the 1.8% fall comes from the redrawn core, not from the loop: its dummies now carry the outer nets of their islands, and their capacitance lies on the CCCDBA's internal nodes. Its figure at ff_cold is set by the all-pass output, +1.2 dB at 1.26 MHz from the band-pass's upper side (ac bench, ff_cold). Fix (attempt 5): the rppd in series with C1 and C2 went from l = 2.0 to 2.5 um (293 to 358 ohm at tt), whose lead of 0.049 rad at 1 MHz takes back the lag; the ac bench reads 9.56 to 11.81% over the four corners, with Q at the trimmed code 1.014 to 1.043 (`signoff sim signoff/dietune.toml ac --corner tt,ss_cold,ss_hot,ff_cold --samples 0`).
 
 **The loop bench's co-simulation check voided ff_cold.** With the digital clock, the ff_cold run printed one "time reversal" of 3.0 ns, which the bench's bound of 2 ns rejects, although its lock record shows a lock at 18.4 us and code 67 held. The bound is kept. The reversals fell at the end of the step that reached a clock edge, where the circuit then rejected that step. With the lock deck at trtol 7 (attempt 3), no reversal is printed at any corner, and the ff_cold run locks at 18.44 us with code 67 held and f0 0.76% from 1.0 MHz (tune bench, ff_cold).
 
