@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from .measure import MeasurementError, read_wrdata
@@ -14,6 +15,23 @@ OUTPUT_SOURCES = {"lp": "vlp", "bp": "vbp", "hp": "vhp", "bs": "vbs", "ap": "vap
 # a d_cosim image that Icarus could not open leaves the logic out with no more than warnings,
 # and its outputs hold at 0
 COSIM_MISSING = r"unable to open input file|mismatched XSPICE/co-simulator"
+
+
+# ngspice's words when gmin stepping, source stepping and the transient operating point have
+# all failed
+OP_FAILED = re.compile(r"(?i)the operating point could not be simulated successfully")
+RSHUNT = ".options rshunt=1e12"
+RSHUNT_NOTE = "operating point failed; rerun with .options rshunt=1e12"
+
+
+def with_shunt(text):
+    """The deck with RSHUNT before its final .end line."""
+    lines = text.rstrip("\n").split("\n")
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise SimulationError("the deck has no .end line")
+    lines.insert(ends[-1], RSHUNT)
+    return "\n".join(lines) + "\n"
 
 
 class SimulationError(RuntimeError):
@@ -54,15 +72,20 @@ class Filter:
 
     def run(self, name, text, timeout=1800, cosim_lag=None):
         """Run a deck and return its log. With cosim_lag (s), the logic's time reversals of
-        up to that size are kept as self.cosim_lag and do not void the run."""
-        self.runs += 1
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        deck.write_text(text)
-        result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
-                                capture_output=True, text=True, timeout=timeout)
-        output = log.read_text(errors="replace") if log.exists() else ""
+        up to that size are kept as self.cosim_lag and do not void the run.
+
+        A deck whose operating point fails in every stepping that ngspice tries runs once more
+        with a 1 Tohm shunt from every node to ground (RSHUNT), which starts the stepping from
+        a matrix that is never singular; the shunt carries at most 3.6 pA at 3.6 V. The rerun
+        is said in the log, and a deck that fails again fails."""
+        result, output = self._ngspice(name, text, timeout)
+        if OP_FAILED.search(output):
+            result, output = self._ngspice(name, with_shunt(text), timeout)
+            output = f"* {RSHUNT_NOTE}\n" + output
+            (self.folder / f"{name}.log").write_text(output)
+            print(f"{name}: {RSHUNT_NOTE}", file=sys.stderr)
         checked = output
+        deck = self.folder / f"{name}.sp"
         if cosim_lag is not None:
             checked, lags = cosim_reversals(output)
             self.cosim_lag = max(lags, default=0.0)
@@ -74,6 +97,15 @@ class Filter:
         if result.returncode != 0 or failed:
             raise SimulationError(f"ngspice failed on {deck}: {failed.group(0) if failed else result.returncode}")
         return output
+
+    def _ngspice(self, name, text, timeout):
+        self.runs += 1
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(text)
+        result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
+                                capture_output=True, text=True, timeout=timeout)
+        return result, log.read_text(errors="replace") if log.exists() else ""
 
     def ac(self, f0code, qcode, start=10e3, stop=10e6, points=60, name=None):
         """Complex response of the five outputs to a unit Norton input current."""

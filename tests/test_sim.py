@@ -91,3 +91,40 @@ def test_a_logic_image_that_did_not_load_voids_the_run(tmp_path, monkeypatch):
     monkeypatch.setattr(sim.subprocess, "run", ngspice)
     with pytest.raises(sim.SimulationError, match="(?i)unable to open input file"):
         filter_.run("lock", "* deck\n", cosim_lag=2e-9)
+
+
+OP_FAILURE = """Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+Error: The operating point could not be simulated successfully.
+ac simulation(s) aborted
+"""
+
+
+def test_a_failed_operating_point_runs_once_more_with_the_shunt(tmp_path, monkeypatch):
+    filter_ = simulator(tmp_path)
+    decks = []
+
+    def ngspice(command, cwd, **options):
+        text = (cwd / "ac.sp").read_text()
+        decks.append(text)
+        (cwd / "ac.log").write_text("No. of Data Rows : 181\n" if sim.RSHUNT in text else OP_FAILURE)
+        return sim.subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(sim.subprocess, "run", ngspice)
+    log = filter_.run("ac", "* deck\n.control\nac dec 1 1 10\n.endc\n.end\n")
+    assert len(decks) == 2 and sim.RSHUNT not in decks[0]
+    assert decks[1].splitlines()[-2:] == [sim.RSHUNT, ".end"]
+    assert sim.RSHUNT_NOTE in log and sim.RSHUNT_NOTE in (tmp_path / "ac.log").read_text()
+
+
+def test_an_operating_point_that_fails_with_the_shunt_too_fails(tmp_path, monkeypatch):
+    filter_ = simulator(tmp_path)
+
+    def ngspice(command, cwd, **options):
+        (cwd / "ac.log").write_text(OP_FAILURE)
+        return sim.subprocess.CompletedProcess(command, 1, "", "")
+
+    monkeypatch.setattr(sim.subprocess, "run", ngspice)
+    with pytest.raises(sim.SimulationError):
+        filter_.run("ac", "* deck\n.end\n")

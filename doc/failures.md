@@ -254,6 +254,8 @@ The noise and function rows are met by the changed design, and every row of the 
 
 **The model bench ran out of time at ss_hot.** In the same run, with twelve simulations on the 8-core machine, the model bench at ss_hot had not finished after its 30 minutes, so model_f0 had no value there; at tt it read 0.14%. The loop's cells, which the model keeps as transistors, make every filter deck of the fit heavier. The bench now has 60 minutes.
 
+**The planted model fault found no operating point at ss_cold.** In the sign-off run on a clean clone after the integrators' longer series rppd, the fault check of model_f0 (the f0 output that feeds X3 drawn with 12 fingers in place of 16) voided its model bench at ss_cold: the ac deck at code 121 failed dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point in turn ("Transient op failed, timestep too small"), so the row read no value there and the check could not call the fault caught. The same deck with `.options rshunt=1e12` found its operating point by dynamic gmin stepping in 39 s; on the product's netlist at tt the shunt neither helps nor slows the operating point (35 s either way, ac deck at code 121). Fix: a deck whose operating point fails in every stepping runs once more with the 1 Tohm shunt from every node, which carries at most 3.6 pA, and its log says so; a deck that fails again fails (tests in tests/test_sim.py). The faulted model bench at ss_cold then reads 11.48% against the 2% limit, so the fault is caught there (`signoff sim signoff/dietune.toml model --corner ss_cold` on a copy with the fault's patch).
+
 ## Sign-off run time
 
 **The sign-off run on a clean clone did not end within CI's two hours.** The loop's cells sit in every deck of the whole IP, and its benches were long. Runs of single benches at tt, one ngspice run a bench and eight runs on the 8-core machine (`signoff sim signoff/dietune.toml BENCH --corner tt --samples 0`), read 221 s of CPU for ac, 225 s for trim, 366 s for noise, 393 s for range, 518 s for thd, 527 s for step, 615 s for tran, 689 s for model, 306 s for dac and 485 s for tune_balance a sample, and the tune bench took 45 minutes a corner. Each operating point of the whole IP takes 1,505 Newton iterations of dynamic gmin stepping at about 19 ms each, where the first release's took 880 at about 10 ms (op of the ac deck at tt, at code 92 on the present netlist and at code 87 on the first release's); a deck's parsing adds 11 s. With the rows' order, the tune bench's four corners start last, so they set the run's end. Changes:
