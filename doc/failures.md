@@ -198,6 +198,8 @@ Each attempt has a record of its own in doc/attempts (the change, the run, the f
 | x1_headroom (aim) | 2 | damping floor (62 uA in X1 at the top codes), wider turn PMOS diode and output copies | -132 mV at ss_hot, -94 mV at ss_cold |
 | x1_headroom (aim) | 3 | X1's loop bias compressed by rppd under its reference copies (30 of 62 uA at the top code), loop NMOS doubled | X1 +109 mV at ss_hot; filter +96 mV at ss_hot in X2's buffer feed; adopted |
 | autotune_f0_mismatch | 1 | first cut of the loop; master a third instance of the drawn CCCDBA | 3.09% at tt, sample 2 of 8 |
+| autotune_f0_mismatch | 2 | master of two CCCDBA cores summed on C_m, with twice the f0 current and probe | 0.09 to 1.12% over the 8 samples, met; not adopted (about 210 uA more, past the manual mode's 1.5 mA while the master stays powered there) |
+| autotune_f0_mismatch | 3 | the CCCDBA's z-path mirror families at twice W and twice L, schematic only | spread 0.94% against 1.61% without it (schematic, same draws); 3.93% worst, the schematic reading high throughout; not adopted (needs the core redrawn) |
 | autotune_f0 | 1 | first cut of the loop | no lock at ss_hot in 60 us; 0.17 to 0.71% at the other corners |
 | autotune_stability | 1 | first cut of the loop | no lock at ss_hot; span 0 to 1 at the other corners |
 | autotune_f0 | 2 | the logic's clock as a digital line in the loop bench | 0.19 to 0.71% at tt, ss_cold and ss_hot; ff_cold voided by the co-simulation check (3 ns against 2 ns) |
