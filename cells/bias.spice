@@ -105,28 +105,19 @@ xqs3 iq qn3 qd3 qd3 sg13_hv_pmos w=16u l=0.4u ng=2 as=5.44p ad=3.04p ps=33.36u p
 xqu4 qd4 pf vdd vdd sg13_hv_pmos w=16u l=4u ng=8 as=3.34p ad=3.04p ps=42.68u pd=38.08u
 xqs4 iq qn4 qd4 qd4 sg13_hv_pmos w=32u l=0.4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
-* f0 output of the master's two cores, each device drawn as an integrator output, into one pin
+* f0 output of the master, drawn as the two integrator outputs
 xpm dm pf vdd vdd sg13_hv_pmos w=32u l=4u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 xsm if0m vss dm dm sg13_hv_pmos w=32u l=0.4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-xpm2 dm2 pf vdd vdd sg13_hv_pmos w=32u l=4u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-xsm2 if0m vss dm2 dm2 sg13_hv_pmos w=32u l=0.4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
-* half-LSB probe of the two cores, I_f0m = 2 I_f0 + (probe - 1/2) IREF/44
+* half-LSB probe, I_f0m = I_f0 + (probe - 1/2) IREF/88
 * stacks of DAC unit devices from pbias: four in series give one LSB, eight give half
-* of it; probe steers two LSBs into if0m or dumps them, and two half LSBs are always
-* taken out, so the master moves by half a code of its two cores
+* of it; probe steers the LSB into if0m or dumps it, and the half LSB is always taken out
 xpl1 pl1 pbias vdd vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xpl2 pl2 pbias pl1 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xpl3 pl3 pbias pl2 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xpl4 pl4 pbias pl3 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xpls if0m probeb pl4 vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpld vss probe pl4 vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xplb1 plb1 pbias vdd vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xplb2 plb2 pbias plb1 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xplb3 plb3 pbias plb2 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xplb4 plb4 pbias plb3 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xplsb if0m probeb plb4 vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpldb vss probe plb4 vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xph1 ph1 pbias vdd vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xph2 ph2 pbias ph1 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xph3 ph3 pbias ph2 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -138,7 +129,6 @@ xph8 nh pbias ph7 vdd sg13_hv_pmos w=1.2u l=8u ng=1 as=0.408p ad=0.408p ps=3.08u
 * weak inversion at 57 nA, L 8u against the drain swing of if0m
 xnh nh nh vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnhm if0m nh vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnhm2 if0m nh vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xiprp probeb probe vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xiprn probeb probe vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

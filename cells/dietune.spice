@@ -59,34 +59,19 @@ xmux f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8 loop0 loop1 loop2 loop3 loop4 
 xbias iref dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 qc0 qc1 qc2 qc3 qc4 probe
 + if0a if0b iq ix0 is1 is2 is3 if0m im vdd vss bias
 
-* master: two more cccdba cores, each with its buffer w2 driving its own n terminal, as X3
-* drives X2, while tune_master holds their common z on the reference step and integrates the
-* sum of their z currents on C_m; the sum matches the two integrators as their mean does, where
-* one core alone spread f0 by about 1.5% at one sigma over mismatch
-* their ib pins are tied: a split by the mismatch of their bias diodes leaves the sum of their
-* conductances unchanged to first order
-* the cores' f0 current passes a switch that is on only while sel is high, so that the cores
-* draw nothing in manual mode; 64u/0.4u, twice the bias cell's output switch for twice its current
-xselbn selb sel vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xselbp selb sel vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmgate if0mc selb if0m vdd sg13_hv_pmos w=64u l=0.4u ng=8 as=15.3p ad=12.2p ps=100.2u pd=67u
-xmcore mp mn mz mw1 mn vmid vmid if0mc vdd vss vmid cccdba
-xmcore2 mp2 mn2 mz mw12 mn2 vmid vmid if0mc vdd vss vmid cccdba
+* master: a third cccdba whose buffer w2 drives its own n terminal, as X3 drives X2,
+* while tune_master holds z on the reference step and integrates the z current on C_m
+xmcore mp mn mz mw1 mn vmid vmid if0m vdd vss vmid cccdba
 xmaster mz mz vout vlow vhigh reset_m integrate im vdd vss tune_master
 xcompare vout vlow vhigh reset_m strobe decision vdd vss tune_comparator
 
 * estimated wire loads
 xw_if0m if0m vss cparasitic c=20f
 xw_im im vss cparasitic c=20f
-xw_mz mz vss cparasitic c=30f
+xw_mz mz vss cparasitic c=20f
 xw_mn mn vss cparasitic c=10f
 xw_mp mp vss cparasitic c=5f
 xw_mw1 mw1 vss cparasitic c=5f
-xw_mn2 mn2 vss cparasitic c=10f
-xw_mp2 mp2 vss cparasitic c=5f
-xw_mw12 mw12 vss cparasitic c=5f
-xw_if0mc if0mc vss cparasitic c=20f
-xw_selb selb vss cparasitic c=10f
 xw_vout vout vss cparasitic c=20f
 xw_vlow vlow vss cparasitic c=10f
 xw_vhigh vhigh vss cparasitic c=10f

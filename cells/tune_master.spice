@@ -96,20 +96,15 @@ xrc o1 oc vss rppd w=1u l=80u
 xcc oc og cap_cmim w=12u l=12u
 
 * cascode that passes the z current to the integrating node
-* xsrc feeds 24 uA into z, twice the two cores' z current at the balance (about 12 uA), so that
-* the cascode stays on over the search's first codes; at 12 uA it starved at code 256 and the
-* first reading after a large code step read up to 6 LSB off at tt
-xk zm og z z sg13_hv_pmos w=40u l=1u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
-xsrc z pb vdd vdd sg13_hv_pmos w=48u l=2u ng=8 as=11.4p ad=9.12p ps=67.6u pd=51u
+xk zm og z z sg13_hv_pmos w=20u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
+xsrc z pb vdd vdd sg13_hv_pmos w=24u l=2u ng=4 as=5.72p ad=4.56p ps=33.8u pd=25.5u
 
-* integrating capacitor, one plate of the integrators' shape for each of the two cores
+* integrating capacitor, one plate of the integrators' shape
 xcm zm vss cap_cmim w=60.6u l=60.6u
-xcm2 zm vss cap_cmim w=60.6u l=60.6u
 
-* offset memory, diode connected while reset_m is high; it sinks xsrc's current and the cores'
-* baseline, at the gm/ID that it had at half of it
-xmem dmem gmem vss vss sg13_hv_nmos w=320u l=2u ng=32 as=66.8p ad=60.8p ps=374u pd=332u
-xmc zm vcm dmem vss sg13_hv_nmos w=80u l=2u ng=8 as=19.1p ad=13.7p ps=112u pd=75u
+* offset memory, diode connected while reset_m is high
+xmem dmem gmem vss vss sg13_hv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
+xmc zm vcm dmem vss sg13_hv_nmos w=40u l=2u ng=4 as=9.54p ad=6.84p ps=56.1u pd=37.5u
 xsm zm reset_m gsw vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * zero source where the testbench breaks the memory loop
 vmem gmem gsw 0

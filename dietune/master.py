@@ -69,7 +69,6 @@ def frames_body(frames):
         "xbias iref f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8 qc0 qc1 qc2 qc3 qc4 probe",
         "+ if0a if0b iq ix0 is1 is2 is3 if0m im vdd 0 bias",
         "xmaster pm nm zc wm1 nm vmid vmid if0m vdd 0 vmid cccdba",
-        "xmaster2 pm2 nm2 zc wm12 nm2 vmid vmid if0m vdd 0 vmid cccdba",
         "xtune zc zc vout vlow vhigh reset_m integrate im vdd 0 tune_master",
     ]
     for pin, (width, length) in LOADS.items():
@@ -180,12 +179,10 @@ def estimate(code, reading, codes=trim.CODES):
 
 
 def balance_code(read, start=trim.NOMINAL_F0_CODE, codes=trim.CODES, rounds=6):
-    """The codes whose reading at c - 1/2 is at or below the threshold and at c + 1/2 above it.
+    """The code whose reading at c - 1/2 is at or below the threshold and at c + 1/2 above it.
 
-    read(codes) returns {code: Reading} for a list of codes. Returns the codes that hold and
-    every reading taken. Where a sample's probe steps the master by more than its DAC step
-    between two codes, the two adjacent codes both hold, and the loop keeps whichever it
-    reaches; both are returned. Any other set of holding codes fails."""
+    read(codes) returns {code: Reading} for a list of codes. Returns the code and every
+    reading taken."""
     readings = {}
 
     def take(batch):
@@ -200,18 +197,11 @@ def balance_code(read, start=trim.NOMINAL_F0_CODE, codes=trim.CODES, rounds=6):
 
     take([start])
     for _ in range(rounds):
-        held = sorted(code for code, reading in readings.items() if reading.low <= reading.threshold < reading.high)
-        if len(held) > 2 or (len(held) == 2 and held[1] - held[0] != 1):
-            raise BalanceError(f"codes {held} would all hold")
-        if len(held) == 1:
-            # a neighbour that was not read could hold as well
-            take([held[0] - 1, held[0] + 1])
-            held = sorted(code for code, reading in readings.items()
-                          if reading.low <= reading.threshold < reading.high)
-            if len(held) > 2 or (len(held) == 2 and held[1] - held[0] != 1):
-                raise BalanceError(f"codes {held} would all hold")
+        held = [code for code, reading in readings.items() if reading.low <= reading.threshold < reading.high]
+        if len(held) > 1:
+            raise BalanceError(f"codes {sorted(held)} would all hold")
         if held:
-            return held, readings
+            return held[0], readings
         below = [code for code, reading in readings.items() if reading.high <= reading.threshold]
         above = [code for code, reading in readings.items() if reading.low > reading.threshold]
         if below and above and min(above) == max(below) + 1:
@@ -247,25 +237,17 @@ class Master:
 
 
 def run_balance(simulator):
-    held, readings = balance_code(Master(simulator).read)
+    code, readings = balance_code(Master(simulator).read)
     for step_code in sorted(readings):
         reading = readings[step_code]
         print(f"reading: code {step_code} ramp {1e3 * reading.low:.3f} mV at c - 1/2, "
               f"{1e3 * reading.high:.3f} mV at c + 1/2, threshold {1e3 * reading.threshold:.3f} mV")
     filter_readings = benches.Readings(simulator)
-    errors = {}
-    for code in held:
-        f0 = filter_readings.f0(code)
-        errors[code] = (100 * abs(f0 - trim.TARGET_HZ) / trim.TARGET_HZ, f0)
-        print(f"held: code {code}, f0 {f0 / 1e3:.2f} kHz")
-    # where two codes hold, the row takes the worse
-    code = max(held, key=lambda each: errors[each][0])
-    error, f0 = errors[code]
+    f0 = filter_readings.f0(code)
     reading = readings[code]
     return {
-        "f0_error_pct": error,
+        "f0_error_pct": 100 * abs(f0 - trim.TARGET_HZ) / trim.TARGET_HZ,
         "code": code,
-        "held_codes": len(held),
         "f0_khz": f0 / 1e3,
         "ramp_low_mv": 1e3 * reading.low,
         "ramp_high_mv": 1e3 * reading.high,

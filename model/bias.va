@@ -60,8 +60,7 @@ module bias_va(iref, f0c0, f0c1, f0c2, f0c3, f0c4, f0c5, f0c6, f0c7, f0c8,
         I(vdd, if0a) <+ current_f0;
         I(vdd, if0b) <+ current_f0;
         // the master's output, half an LSB below or above the filter's code
-        // the master's two cores take twice the f0 current and twice the probe
-        I(vdd, if0m) <+ 2 * current_f0 + (bit(V(probe, vss), threshold) - 0.5) * reference / 44;
+        I(vdd, if0m) <+ current_f0 + (bit(V(probe, vss), threshold) - 0.5) * reference / 88;
         I(vdd, iq) <+ current_q;
         I(vdd, ix0) <+ gain_fixed * reference;
         I(vdd, is1) <+ gain_fixed * reference;

@@ -63,7 +63,7 @@ xlx lx lx 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl1 l1 l1 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl2 l2 l2 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl3 l3 l3 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlm lm lm 0 0 sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xlm lm lm 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlim lim lim 0 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .control
@@ -93,13 +93,11 @@ set if0m_low = "$&if0m_low_ua"
 alter vpr dc = $&v(vdd)
 op
 let if0m_high_ua = i(vmeas_m) * 1e6
-* if0m feeds the master's two cores: each core's share is half of it, and the probe's
-* step is read in LSBs of one core
-let probe_step_lsb = (if0m_high_ua - $if0m_low) / 2 / (10/88)
-let master_match_pct = ((if0m_high_ua + $if0m_low) / (4 * i(vmeas_a) * 1e6) - 1) * 100
-let master_match_b_pct = ((if0m_high_ua + $if0m_low) / (4 * i(vmeas_b) * 1e6) - 1) * 100
-let probe_low_lsb = ($if0m_low / 2 - i(vmeas_a) * 1e6) / (10/88)
-let probe_high_lsb = (if0m_high_ua / 2 - i(vmeas_a) * 1e6) / (10/88)
+let probe_step_lsb = (if0m_high_ua - $if0m_low) / (10/88)
+let master_match_pct = ((if0m_high_ua + $if0m_low) / (2 * i(vmeas_a) * 1e6) - 1) * 100
+let master_match_b_pct = ((if0m_high_ua + $if0m_low) / (2 * i(vmeas_b) * 1e6) - 1) * 100
+let probe_low_lsb = ($if0m_low - i(vmeas_a) * 1e6) / (10/88)
+let probe_high_lsb = (if0m_high_ua - i(vmeas_a) * 1e6) / (10/88)
 echo "if0m_high_ua = $&if0m_high_ua"
 echo "probe_step_lsb = $&probe_step_lsb"
 echo "probe_low_lsb = $&probe_low_lsb"

@@ -18,9 +18,7 @@ xbias iref f0c0 f0c1 f0c2 f0c3 f0c4 f0c5 f0c6 f0c7 f0c8 qc0 qc1 qc2 qc3 qc4 prob
 + if0a if0b iq ix0 is1 is2 is3 if0m im vdd 0 bias
 vmeas_m if0m ibm 0
 vmeas_im im imt 0
-* the master's two cores, as the top level ties them
 xmaster pm nm zc wm1 nm vmid vmid ibm vdd_cell 0 vmid cccdba
-xmaster2 pm2 nm2 zc wm12 nm2 vmid vmid ibm vdd_cell 0 vmid cccdba
 * the amplifier's sense line through a zero source, which injects the loop-gain test voltage
 vinject zs zc dc 0 ac 0
 xtune zc zs vout vlow vhigh reset_m integrate imt vdd_tune 0 tune_master

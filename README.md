@@ -30,7 +30,7 @@ dietune has two modes. In manual mode the f0 and Q codes are static pins and the
 
 ## Self-calibrating f0 loop
 
-In tune mode the f0 code comes from a loop that locks f0 to the receiver's 16 MHz reference clock, so no trim is needed. A master of two more instances of the drawn CCCDBA, fed by their own output of the f0 DAC at twice the f0 current, holds their common z terminal on a reference step V_s and integrates the sum of their z currents on C_m, two cap_cmim plates of the integrators' shape, for eight clock periods, T = 500 ns; the sum matches the two integrators as their mean does, where one core alone spread f0 by about 1.5% at one sigma over mismatch. The cores' f0 current passes a switch that is on only in tune mode, so they draw nothing in manual mode. The master's voltage V(T) = V_s T / (R C_m) is held against the full scale m V_s by a clocked comparator, and the logic moves the code until R C_m = T/m, which sets f0 = m C_m / (2 pi C T) from a ratio of cap_cmim plates and the clock. The temperature coefficient of mobility drops out. A probe current of half an f0 LSB goes into the master only, in and out on alternate frames, so that the logic compares the master at c - 1/2 and c + 1/2 while the filter stays at code c: the code moves only when both readings agree, and so it rounds to the nearest code and never toggles once locked.
+In tune mode the f0 code comes from a loop that locks f0 to the receiver's 16 MHz reference clock, so no trim is needed. A master, a third instance of the drawn CCCDBA fed by its own output of the f0 DAC, holds its z terminal on a reference step V_s and integrates the z current on one cap_cmim plate C_m of the integrators' shape for eight clock periods, T = 500 ns. The master's voltage V(T) = V_s T / (R C_m) is held against the full scale m V_s by a clocked comparator, and the logic moves the code until R C_m = T/m, which sets f0 = m C_m / (2 pi C T) from a ratio of cap_cmim plates and the clock. The temperature coefficient of mobility drops out. A probe current of half an f0 LSB goes into the master only, in and out on alternate frames, so that the logic compares the master at c - 1/2 and c + 1/2 while the filter stays at code c: the code moves only when both readings agree, and so it rounds to the nearest code and never toggles once locked.
 
 ```
              vdd domain                                               vddd domain (1.2 V)
@@ -39,7 +39,7 @@ In tune mode the f0 code comes from a loop that locks f0 to the receiver's 16 MH
   [bias] f0 DAC --if0a, if0b--> X2, X3       [codemux] <--- loop0..8 --[levelup]x9--- code0..8
      |  ^                                       | sel                                      ^
      |  +----- dac0..8 ------------------------+                                          |
-     +--if0m (+- probe)--[sel]--> [cccdba x2] z --> [tune_master] C_m, step, memory        |
+     +--if0m (+- probe)--> [cccdba master] z --> [tune_master] C_m, step, memory           |
                                                    | vout, vlow, vhigh                     |
                                                    v                                       |
                                             [tune_comparator] --decision--[leveldown]--> [tune.sv]
@@ -52,14 +52,14 @@ In tune mode the f0 code comes from a loop that locks f0 to the receiver's 16 MH
 
 | block | cell | contents |
 |---|---|---|
-| master cores | cccdba | two more instances of the drawn core (extracted in every bench), each with its buffer w2 driving its own n terminal as X3 drives X2, z and ib tied; their f0 current switched off in manual mode |
+| master core | cccdba | a third instance of the drawn core (extracted in every bench), its buffer w2 driving its own n terminal as X3 drives X2 |
 | master support | tune_master | rppd reference string with the step, the baseline and the comparator's two reference taps; a two-stage amplifier that holds z on the step through a cascode; C_m; an offset memory that samples the baseline current during reset; three matched followers to the comparator |
 | comparator | tune_comparator | auto-zeroed, correlated double sampling preamplifier on cap_cmim input capacitors, a second stage and a clocked latch |
 | level shifters | levelup, leveldown | one bit from vddd to vdd (held low while vddd is absent) and from vdd to vddd |
 | code selector | codemux | the pins' code in manual mode, the loop's code in tune mode; select from the vdd domain |
 | supply detectors | supply_good | vddd-good and vdd-good; tune, sel and run from them |
 | missing-clock detector | clock_detect | clock_ok falls 1 to 2 us after the clock stops |
-| bias distributor | bias | the master's f0 output (if0m), two devices each drawn as an integrator output, with the half-LSB probe of the two cores, and a fixed current for the master's support (im) |
+| bias distributor | bias | a third f0 output (if0m) drawn as the two integrator outputs, with the half-LSB probe, and a fixed current for the master's support (im) |
 | logic | rtl/tune.sv | 16-clock frames (reset, integrate, strobe), search by successive approximation from code 256, then tracking one code at a time with the probe, lock after eight consistent pairs away from codes 0 and 511 |
 
 | pin | direction | description |
