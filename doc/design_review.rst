@@ -324,7 +324,7 @@ The plan of the loop was reviewed once before the loop was built, from the requi
      - The auto-mode budget did not close: mismatch, the source's 1 pF and lossy integration were left out
      - high
      - rounding to the nearest code, the master's z cascoded, mismatch judged on its own over eight samples
-     - z output resistance 90 to 129 Mohm, lossy error 0.035 to 0.051% (block benches); f0 error at the balance code 0.19% at tt without mismatch, and 0.20 to 3.09% over eight samples (``signoff sim signoff/dietune.toml tune_balance --corner tt``): the mismatch row is missed and listed as autotune_f0_mismatch; of its three recorded attempts, a master of two CCCDBA cores meets it (0.09 to 1.12% over eight samples, same bench on the changed netlists) but is not adopted, because its 210 uA takes the manual mode past 1.5 mA while the master stays powered there, and with its cores switched off in manual mode (0.13 to 1.62% in a sign-off run on a clean clone) the whole IP found no operating point at ss_cold
+     - z output resistance 90 to 129 Mohm, lossy error 0.035 to 0.051% (block benches); f0 error at the balance code 0.19% at tt without mismatch, and 0.20 to 3.09% over eight samples (``signoff sim signoff/dietune.toml tune_balance --corner tt``): the mismatch row is missed and listed as autotune_f0_mismatch; of its four recorded attempts, a master of two CCCDBA cores meets it (0.09 to 1.12% over eight samples, same bench on the changed netlists) but is not adopted, because its 210 uA takes the manual mode past 1.5 mA while the master stays powered there, and with its cores switched off in manual mode (0.13 to 1.62% in the sign-off run of commit 6042602 on a clean clone, schematic with the extracted core in all four instances, stopped in its planted faults) the whole IP found no operating point at ss_cold
    * - 20
      - Mode and supply changes left the code and the locked flag wrong
      - medium

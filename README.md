@@ -126,7 +126,7 @@ The loop's rows run at the four corners without mismatch, the logic acting by d_
 | code at the DAC after a power-up with vddd at 0, against the pins | equal | equal | equal | equal | equal |
 | CPU time of the tune bench a corner | 5 to 8 min | 31 min | 30 min | 30 min | 30 min |
 
-The lock deck keeps ngspice's analog step tolerance (trtol 7), which XSPICE would lower to 1 for the logic's digital devices; with it the logic never runs ahead of the circuit at any corner, where at trtol 1 a rejected step at a clock edge once left it 3 ns ahead at ff_cold and voided that run. The master matches the two integrators no better than they match each other, so the mismatch row misses at one sample of eight (3.09%; 3.11% with the longer series rppd), and the supply in tune mode misses its aim at tt; both stand in the pending list. Four attempts at the mismatch row are recorded with the design failures: a master of two CCCDBA cores meets it, 0.09 to 1.12% over the eight samples (tune_balance at tt on the changed netlists, extracted core), but draws about 210 uA more, which takes the manual mode past its 1.5 mA limit while the master stays powered there; the core's z-path mirrors at four times their area cut the spread from 1.61 to 0.94% on the schematic, and would need the core redrawn; the two cores with their f0 current switched off in manual mode met it in a sign-off run on a clean clone (0.13 to 1.62%, with the four tune corners at 0.18 to 0.73% and the manual mode at 1172 uA), but with the cores unbiased the whole IP found no operating point at ss_cold in manual mode, so the master went back to one core. The tune bench's CPU time was read in the sign-off run, four to eight runs on the 8-core machine; the lock takes 20 to 21 minutes of it.
+The lock deck keeps ngspice's analog step tolerance (trtol 7), which XSPICE would lower to 1 for the logic's digital devices; with it the logic never runs ahead of the circuit at any corner, where at trtol 1 a rejected step at a clock edge once left it 3 ns ahead at ff_cold and voided that run. The master matches the two integrators no better than they match each other, so the mismatch row misses at one sample of eight (3.09%; 3.11% with the longer series rppd), and the supply in tune mode misses its aim at tt; both stand in the pending list. Four attempts at the mismatch row are recorded with the design failures: a master of two CCCDBA cores meets it, 0.09 to 1.12% over the eight samples (tune_balance at tt on the changed netlists, extracted core), but draws about 210 uA more, which takes the manual mode past its 1.5 mA limit while the master stays powered there; the core's z-path mirrors at four times their area cut the spread from 1.61 to 0.94% on the schematic, and would need the core redrawn; the two cores with their f0 current switched off in manual mode met it in the sign-off run of commit 6042602 on a clean clone, schematic with the extracted core in all four instances and stopped in its planted faults (0.13 to 1.62%, with the four tune corners at 0.18 to 0.73% and the manual mode at 1172 uA), but with the cores unbiased the whole IP found no operating point at ss_cold in manual mode, so the master went back to one core. The tune bench's CPU time was read in the sign-off run, four to eight runs on the 8-core machine; the lock takes 20 to 21 minutes of it.
 
 Three planted faults are patches applied by `signoff run` to a copy of the project, each saying in its first lines that it is a deliberate test bug: `tests/faults/dac_bit7_copy.patch` (a wrong copy in the f0 DAC, caught by the dac_monotonic row), `tests/faults/bias_if0b_fingers.patch` (the f0 output mirror that feeds X3 drawn with 12 fingers of 16, which the bias cell's block bench does not read, so the fitted model's f0 parts from the transistors' and the model_f0 row fails) and `tests/faults/well_tap_span.patch` (n-well taps in long PMOS groups spaced too far apart for the latch-up distance, caught by DRC).
 

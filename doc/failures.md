@@ -257,11 +257,11 @@ The noise and function rows are met by the changed design, and every row of the 
 
 **The model bench ran out of time at ss_hot.** In the same run, with twelve simulations on the 8-core machine, the model bench at ss_hot had not finished after its 30 minutes, so model_f0 had no value there; at tt it read 0.14%. The loop's cells, which the model keeps as transistors, make every filter deck of the fit heavier. The bench now has 60 minutes.
 
-**The two-core master read up to 6 LSB off after a large code step.** In attempt 4 at autotune_f0_mismatch, the master's block bench read the first frame after a step from code 256 to 128 5.8 LSB low at tt and 7.7 LSB low at ss_hot, against 0.07 and 0.11 LSB with one core, and the tune bench at ss_hot locked at code 130 (2.12%) against 127 (0.67%). Cause: the support's source into z gave 12 uA, about the two cores' z current at the balance, so at the search's first codes the cascode to C_m nearly turned off and the amplifier's loop slowed (unity gain in reset 6.1 against 9.7 MHz at tt). Fix: the source at 24 uA and the cascode and memory at twice their width; the first frame after 256 to 128 then read 0.58 LSB low at tt and 0.51 at ss_hot (`signoff sim signoff/dietune.toml tune_master_block --schematic --corner tt,ss_hot`), and the sign-off run's tune bench locked at code 127 at ss_hot (0.69%).
+**The two-core master read up to 7.7 LSB off after a large code step.** In attempt 4 at autotune_f0_mismatch, the master's block bench read the first frame after a step from code 256 to 128 5.8 LSB low at tt and 7.7 LSB low at ss_hot, against 0.07 and 0.11 LSB with one core, and the tune bench at ss_hot locked at code 130 (2.12%) against 127 (0.67%) (`signoff sim signoff/dietune.toml tune --corner tt,ss_hot`, schematic with the extracted core). Cause: the support's source into z gave 12 uA, about the two cores' z current at the balance, so at the search's first codes the cascode to C_m nearly turned off and the amplifier's loop slowed (unity gain in reset 6.1 against 9.7 MHz at tt). Fix: the source at 24 uA and the cascode and memory at twice their width; the first frame after 256 to 128 then read 0.58 LSB low at tt and 0.51 at ss_hot (`signoff sim signoff/dietune.toml tune_master_block --schematic --corner tt,ss_hot`), and the tune bench of the sign-off run of commit 6042602 on a clean clone locked at code 127 at ss_hot (0.69%).
 
-**The balance bench stopped where two codes hold.** With the two-core master, one sample read its ramp at 92 + 1/2 above the threshold and at 93 - 1/2 below it, because that sample's DAC step from 92 to 93 is smaller than its probe, and the bench stopped ("codes [92, 93] would all hold"). A loop there keeps whichever code it reaches and does not toggle. Fix, in attempt 4: the bench judged the worse of the two codes; it went back with the one-core master, whose eight samples each hold one code.
+**The balance bench stopped where two codes hold.** With the two-core master, one sample read its ramp at 92 + 1/2 above the threshold and at 93 - 1/2 below it, because that sample's DAC step from 92 to 93 is smaller than its probe, and the bench stopped ("codes [92, 93] would all hold"). A loop there keeps whichever code it reaches and does not toggle. Fix, in attempt 4: the bench judged the worse of the two codes; it went back with the one-core master, whose eight samples each hold one code (tune_balance, tt). The one-core bench still stops on such a sample, so the row would then read no value and fail, not pass.
 
-**The two-core master's unbiased cores stopped the operating point at ss_cold.** In attempt 4 the cores' f0 current was switched off in manual mode. In the sign-off run on a clean clone every operating point of the whole IP at ss_cold then failed gmin and source stepping and the transient operating point, with a singular matrix at the master's phase gate: the ac decks found it only in the rerun with the 1 Tohm shunt, the noise bench ran out of its 40 minutes, and the startup and drift transients found none. The master went back to one core, which stays biased in manual mode.
+**The two-core master's unbiased cores stopped the operating point at ss_cold.** In attempt 4 the cores' f0 current was switched off in manual mode. In the sign-off run of commit 6042602 on a clean clone every operating point of the whole IP at ss_cold then failed gmin and source stepping and the transient operating point, with a singular matrix at the master's phase gate: the ac decks found it only in the rerun with the 1 Tohm shunt, the noise bench ran out of its 40 minutes, and the startup and drift transients found none. The master went back to one core, which stays biased in manual mode.
 
 **The planted model fault found no operating point at ss_cold.** In the sign-off run on a clean clone after the integrators' longer series rppd, the fault check of model_f0 (the f0 output that feeds X3 drawn with 12 fingers in place of 16) voided its model bench at ss_cold: the ac deck at code 121 failed dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point in turn ("Transient op failed, timestep too small"), so the row read no value there and the check could not call the fault caught. The same deck with `.options rshunt=1e12` found its operating point by dynamic gmin stepping in 39 s; on the product's netlist at tt the shunt neither helps nor slows the operating point (35 s either way, ac deck at code 121). Fix: a deck whose operating point fails in every stepping runs once more with the 1 Tohm shunt from every node, which carries at most 3.6 pA, and its log says so; a deck that fails again fails (tests in tests/test_sim.py). The faulted model bench at ss_cold then reads 11.48% against the 2% limit, so the fault is caught there (`signoff sim signoff/dietune.toml model --corner ss_cold` on a copy with the fault's patch).
 
