@@ -379,4 +379,4 @@ The netlists, the benches, the layout script, the records and the datasheet of t
      - The datasheet lacked the supply rejection and the mid-rail tolerance
      - medium
      - supply_rejection and midrail benches of ``signoff sim benches/datasheet.toml``
-     - stated in the datasheet with their runs: at most 2903 nA/V at f0 and 3738 nA/V at 4 f0 (all-pass), and the rows hold for vmid within -150 and +100 mV of vdd/2 at ss_hot
+     - stated in the datasheet with their runs, the supply rejection with the loop

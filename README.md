@@ -30,7 +30,7 @@ dietune has two modes. In manual mode the f0 and Q codes are static pins and the
 
 ## Self-calibrating f0 loop
 
-In tune mode the f0 code comes from a loop that locks f0 to the receiver's 16 MHz reference clock, so no trim is needed. A master, a third instance of the drawn CCCDBA fed by its own output of the f0 DAC, holds its z terminal on a reference step V_s and integrates the z current on one cap_cmim plate C_m of the integrators' shape for eight clock periods, T = 500 ns. The master's voltage V(T) = V_s T / (R C_m) is held against the full scale m V_s by a clocked comparator, and the logic moves the code until R C_m = T/m, which sets f0 = m C_m / (2 pi C T) from a ratio of cap_cmim plates and the clock. The temperature coefficient of mobility drops out. A probe current of half an f0 LSB goes into the master only, in and out on alternate frames, so that the logic compares the master at c - 1/2 and c + 1/2 while the filter stays at code c: the code moves only when both readings agree, and so it rounds to the nearest code and never toggles once locked.
+In tune mode the f0 code comes from a loop that locks f0 to the receiver's 16 MHz reference clock, so no trim is needed. A master, a third instance of the drawn CCCDBA fed by its own output of the f0 DAC, holds its z terminal on a reference step V_s and integrates the z current on one cap_cmim plate C_m of the integrators' shape for eight clock periods, T = 500 ns. The master's voltage V(T) = V_s T / (R C_m) is held against the full scale m V_s by a clocked comparator, and the logic moves the code until R C_m = T/m, which sets f0 = m C_m / (2 pi C T) from a ratio of cap_cmim plates and the clock. The temperature coefficient of mobility drops out. A probe current of half an f0 LSB goes into the master only, in and out on alternate frames, so that the logic compares the master at c - 1/2 and c + 1/2 while the filter stays at code c: the code moves only when both readings agree, and so it rounds to the nearest code and holds once locked, except where the balance lies within the comparator's noise of a half code. There the code can move between those two codes, and locked falls while it does.
 
 ```
              vdd domain                                               vddd domain (1.2 V)
@@ -58,7 +58,7 @@ In tune mode the f0 code comes from a loop that locks f0 to the receiver's 16 MH
 | level shifters | levelup, leveldown | one bit from vddd to vdd (held low while vddd is absent) and from vdd to vddd |
 | code selector | codemux | the pins' code in manual mode, the loop's code in tune mode; select from the vdd domain |
 | supply detectors | supply_good | vddd-good and vdd-good; tune, sel and run from them |
-| missing-clock detector | clock_detect | clock_ok falls 1 to 2 us after the clock stops |
+| missing-clock detector | clock_detect | clock_ok falls 1 to 2 us after the clock stops low. A clock stopped high is not detected, and locked then stays high. |
 | bias distributor | bias | a third f0 output (if0m) drawn as the two integrator outputs, with the half-LSB probe, and a fixed current for the master's support (im) |
 | logic | rtl/tune.sv | 16-clock frames (reset, integrate, strobe), search by successive approximation from code 256, then tracking one code at a time with the probe, lock after eight consistent pairs away from codes 0 and 511 |
 
@@ -67,7 +67,7 @@ In tune mode the f0 code comes from a loop that locks f0 to the receiver's 16 MH
 | vddd | supply | 1.2 V for the logic, 1.08 to 1.32 V |
 | clk | input | reference clock, 16 MHz, 1.2 V CMOS |
 | tune | input | 1 selects the loop's code, 0 the code pins; a vdd-level static pin |
-| rst_n | input | resets the logic, which then searches again; 1.2 V |
+| rst_n | input | resets the logic, which then searches again; hold low after power-up until the supplies have settled; 1.2 V |
 | locked | output | the code has held with decisions of both signs over the lock window; 1.2 V |
 | code0 to code8 | output | the code that drives the DAC in tune mode; 1.2 V |
 
@@ -125,6 +125,8 @@ The loop's rows run at the four corners without mismatch, the logic acting by d_
 | supply in tune mode | 1.3 mA at tt | 1422 uA | 1475 uA | 1709 uA | 1247 uA |
 | code at the DAC after a power-up with vddd at 0, against the pins | equal | equal | equal | equal | equal |
 | CPU time of the tune bench a corner | 5 to 8 min | 31 min | 30 min | 30 min | 30 min |
+
+The lock times are for rst_n released with the IP already powered. Released during a power-up, the search reads the master before it has settled and can end tens of codes high. Tracking then moves one code every two frames, so the first lock takes several times longer, and f0 is off until it does.
 
 The lock deck keeps ngspice's analog step tolerance (trtol 7), which XSPICE would lower to 1 for the logic's digital devices; with it the logic never runs ahead of the circuit at any corner, where at trtol 1 a rejected step at a clock edge once left it 3 ns ahead at ff_cold and voided that run. The master matches the two integrators no better than they match each other, so the mismatch row misses at one sample of eight (3.09%; 3.11% with the longer series rppd), and the supply in tune mode misses its aim at tt; both stand in the pending list. Four attempts at the mismatch row are recorded with the design failures: a master of two CCCDBA cores meets it, 0.09 to 1.12% over the eight samples (tune_balance at tt on the changed netlists, extracted core), but draws about 210 uA more, which takes the manual mode past its 1.5 mA limit while the master stays powered there; the core's z-path mirrors at four times their area cut the spread from 1.61 to 0.94% on the schematic, and would need the core redrawn; the two cores with their f0 current switched off in manual mode met it in the sign-off run of commit 6042602 on a clean clone, schematic with the extracted core in all four instances and stopped in its planted faults (0.13 to 1.62%, with the four tune corners at 0.18 to 0.73% and the manual mode at 1172 uA), but with the cores unbiased the whole IP found no operating point at ss_cold in manual mode, so the master went back to one core. The tune bench's CPU time was read in the sign-off run, four to eight runs on the 8-core machine; the lock takes 20 to 21 minutes of it.
 

@@ -34,7 +34,7 @@ The filter is the two-CCCDBA, two-CCCDA, two-grounded-capacitor biquad of Tsukut
 | level shifters | levelup, leveldown | one bit between vddd and vdd for each line that crosses |
 | logic | tune (SystemVerilog, on vddd) | the frame's phases, the search and tracking of the code, and the lock flag |
 
-In manual mode the codes are static pins and the trim is a procedure of the system. In tune mode the loop compares the master's time constant R C_m with 500 ns of the clock once a microsecond, searches the code by successive approximation from code 256 and then tracks it one code at a time. A half-LSB probe current into the master only lets it read the master at the code minus and plus half an LSB while the filter stays at its code, so the code rounds to the nearest one and holds once locked. The Q code stays on its pins in both modes.
+In manual mode the codes are static pins and the trim is a procedure of the system. In tune mode the loop compares the master's time constant R C_m with 500 ns of the clock once a microsecond, searches the code by successive approximation from code 256 and then tracks it one code at a time. A half-LSB probe current into the master only lets it read the master at the code minus and plus half an LSB while the filter stays at its code, so the code rounds to the nearest one and holds once locked, except where the balance lies within the comparator's noise of a half code. There the code can move between those two codes, and locked falls while it does. The Q code stays on its pins in both modes.
 
 The Tune mode section and the figures marked "with the loop" come from runs of the IP with the loop in its top level. The other sections keep the first release's runs, made on the filter before the loop was added; the run with the loop moved the manual-mode rows as the README's Results give them.
 
@@ -52,7 +52,7 @@ The Tune mode section and the figures marked "with the loop" come from runs of t
 | tune | input | 1 selects the loop's code, 0 the code pins; a static CMOS level on vdd |
 | vddd | supply | 1.2 V for the loop's logic, 1.08 to 1.32 V; may be absent in manual mode |
 | clk | input | reference clock, 16 MHz, 1.2 V CMOS |
-| rst_n | input | resets the logic, which then searches again; 1.2 V |
+| rst_n | input | resets the logic, which then searches again; hold low after power-up until the supplies have settled; 1.2 V |
 | locked | output | the code has held with readings of both signs over the lock window; 1.2 V |
 | code0 to code8 | output | the code that the loop drives into the DAC; 1.2 V |
 
@@ -108,7 +108,7 @@ The other rows of this table are the first release's sign-off run, before the lo
 
 ## Tune mode
 
-With tune high, vddd present and the clock running, the logic leaves reset, searches the code in nine frames of 1 us from code 256 and then tracks it. locked rises after eight consistent pairs of readings away from codes 0 and 511. The figures below are from the tune bench of the sign-off run at the four corners (schematic with the extracted CCCDBA core in all three instances, logic by d_cosim) and, for mismatch, the tune_balance bench at tt over eight fixed-seed samples.
+With tune high, vddd present and the clock running, the logic leaves reset, searches the code in nine frames of 1 us from code 256 and then tracks it. locked rises after eight consistent pairs of readings away from codes 0 and 511. clock_ok falls 1 to 2 us after the clock stops low. A clock stopped high is not detected, and locked then stays high. The figures below are from the tune bench of the sign-off run at the four corners (schematic with the extracted CCCDBA core in all three instances, logic by d_cosim) and, for mismatch, the tune_balance bench at tt over eight fixed-seed samples.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -119,6 +119,8 @@ With tune high, vddd present and the clock running, the logic leaves reset, sear
 | largest clock-related tone at any output | 0.21 nA | 0.20 nA | 0.20 nA | 0.20 nA |
 | supply at vdd in tune mode | 1422 uA | 1475 uA | 1709 uA | 1247 uA |
 | code at the DAC after a power-up with vddd at 0 | the pins' | the pins' | the pins' | the pins' |
+
+The lock times are for rst_n released with the IP already powered. Released during a power-up, the search reads the master before it has settled and can end tens of codes high. Tracking then moves one code every two frames, so the first lock takes several times longer, and f0 is off until it does.
 
 The logic never ran ahead of the circuit at any corner (the bench's check allows 2 ns). Over eight mismatch samples at tt the master's balance code gives 0.20 to 3.09% (tune_balance bench), one sample past the 3% limit. The comparator's offset after auto-zero is -0.03 to +0.22 mV over eight samples at tt against a full scale of 487 to 586 mV (its block bench). The tones are read over 2 us of the whole IP in tune mode at the code held, with the logic's lines replayed and no input.
 
@@ -163,7 +165,7 @@ f0 follows the f0 code as about (code + 1)^0.6 near the nominal code and faster 
 
 ![Q against Q code at the trimmed f0 code, model](q_code.png)
 
-The band-pass peak gain falls with the f0 code, from +0.58 to +0.93 dB at code 0 to -0.90 to -1.60 dB at code 511, and leaves -1 dB above about code 310 at ss_cold, 360 at ss_hot and 445 at tt; ff_cold stays inside. The supply current rises with the f0 code from 451 uA at code 0 to 1072 uA at code 87 and 3.8 mA at code 511 at tt, because every loop and its copies run at the f0 current (`make curves`, codes bench, four corners, extracted core). These curves precede function attempt 5, whose longer series rppd adds lead and lowers Q at code 511 to 0.93 to 0.98 (range bench), so the top codes' peak gain now lies lower; the codes bench was not re-run.
+The band-pass peak gain falls with the f0 code, from +0.58 to +0.93 dB at code 0 to -0.90 to -1.60 dB at code 511, and leaves -1 dB above about code 310 at ss_cold, 360 at ss_hot and 445 at tt. The supply current rises with the f0 code from 451 uA at code 0 to 1072 uA at code 87 and 3.8 mA at code 511 at tt, because every loop and its copies run at the f0 current (`make curves`, codes bench, four corners, extracted core). These curves precede function attempt 5, whose longer series rppd adds lead and lowers Q at code 511 to 0.93 to 0.98 (range bench), so the top codes' peak gain now lies lower; the codes bench was not re-run.
 
 ![Band-pass peak gain and supply current against f0 code](curve_codes.png)
 
@@ -187,17 +189,17 @@ The response at tt and the nominal codes is drawn below (`make plots`, ac bench,
 
 ## Supply rejection
 
-The output current per volt of ripple on vdd, at the trimmed code, with the next stages on a supply of their own (supply_rejection bench of `signoff sim benches/datasheet.toml`, every corner, extracted core). Each figure is the worst of the four corners, in nA per V.
+The output current per volt of ripple on vdd, at the trimmed code, with the next stages on a supply of their own (supply_rejection bench of `signoff sim benches/datasheet.toml --corner tt,ss_cold,ss_hot,ff_cold`, with the loop, extracted core). Each figure is the worst of the four corners, in nA per V.
 
 | output | 100 kHz | f0 | 4 f0 |
 |---|---|---|---|
-| ilp | 524 | 1109 | 2131 |
-| ibp | 246 | 1395 | 1949 |
-| ihp | 466 | 1477 | 715 |
-| ibs | 162 | 1507 | 1783 |
-| iap | 404 | 2903 | 3738 |
+| ilp | 546 | 1205 | 3104 |
+| ibp | 268 | 1852 | 2067 |
+| ihp | 503 | 1752 | 1233 |
+| ibs | 191 | 1967 | 1920 |
+| iap | 453 | 3822 | 3991 |
 
-10 mV of ripple at f0 therefore gives at most 29 nA on the all-pass output, against the 10 uA full scale. vmid and IREF come from the receiver and are not included.
+10 mV of ripple at f0 therefore gives at most 38 nA on the all-pass output, against the 10 uA full scale. vmid and IREF come from the receiver and are not included.
 
 ## Mid-rail tolerance
 
@@ -243,5 +245,5 @@ A Verilog-A model of every block (model/, compiled by OpenVAF) is fitted at each
 - The supply in tune mode is 1422 uA at tt, above the 1.3 mA aim, and the master and comparator draw about 290 uA in manual mode too.
 - At f0 code 511 and Q code 31, X2's buffer feed keeps 96 mV above Vdsat at 3.0 V on the slow hot corner, 4 mV short of the 100 mV aim (range bench of the sign-off run, extracted core); X1 keeps about 109 mV there (its own reading in the record of the third headroom attempt).
 - At f0 code 0 and Q code 0, a 5 uA input step (45 times the f0 current) leaves the band-pass in a limit cycle of about 0.25 uA at 90 kHz, 400 us after the step (a 400 us transient of the filter through the bench fixture at tt, extracted core); steps in proportion to the f0 current decay (step bench of the sign-off run).
-- The band-pass peak gain leaves +-1 dB above about code 310 on the slow cold corner, and is -1.60 dB there at code 511 (codes bench of `make curves`).
+- The band-pass peak gain leaves +-1 dB above about code 310 on the slow cold corner, and is -1.60 dB there at code 511 (codes bench of `make curves`) before the longer series rppd, after which the gain at the top codes lies lower at every corner, ff_cold included.
 - f0 at a fixed code falls 12.3 to 12.8% from 0 to 70 C (drift bench of the sign-off run), so the trim holds for about 15 K of change.
