@@ -58,7 +58,7 @@ In tune mode the f0 code comes from a loop that locks f0 to the receiver's 16 MH
 | level shifters | levelup, leveldown | one bit from vddd to vdd (held low while vddd is absent) and from vdd to vddd |
 | code selector | codemux | the pins' code in manual mode, the loop's code in tune mode; select from the vdd domain |
 | supply detectors | supply_good | vddd-good and vdd-good; tune, sel and run from them |
-| missing-clock detector | clock_detect | clock_ok falls 1 to 2 us after the clock stops low. A clock stopped high is not detected, and locked then stays high. |
+| missing-clock detector | clock_detect | clock_ok falls 1 to 2 us after the clock stops low (detectors block bench, schematic). A clock stopped high is not detected, and locked then stays high. |
 | bias distributor | bias | a third f0 output (if0m) drawn as the two integrator outputs, with the half-LSB probe, and a fixed current for the master's support (im) |
 | logic | rtl/tune.sv | 16-clock frames (reset, integrate, strobe), search by successive approximation from code 256, then tracking one code at a time with the probe, lock after eight consistent pairs away from codes 0 and 511 |
 

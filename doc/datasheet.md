@@ -108,7 +108,7 @@ The other rows of this table are the first release's sign-off run, before the lo
 
 ## Tune mode
 
-With tune high, vddd present and the clock running, the logic leaves reset, searches the code in nine frames of 1 us from code 256 and then tracks it. locked rises after eight consistent pairs of readings away from codes 0 and 511. clock_ok falls 1 to 2 us after the clock stops low. A clock stopped high is not detected, and locked then stays high. The figures below are from the tune bench of the sign-off run at the four corners (schematic with the extracted CCCDBA core in all three instances, logic by d_cosim) and, for mismatch, the tune_balance bench at tt over eight fixed-seed samples.
+With tune high, vddd present and the clock running, the logic leaves reset, searches the code in nine frames of 1 us from code 256 and then tracks it. locked rises after eight consistent pairs of readings away from codes 0 and 511. clock_ok falls 1 to 2 us after the clock stops low (detectors block bench, schematic). A clock stopped high is not detected, and locked then stays high. The figures below are from the tune bench of the sign-off run at the four corners (schematic with the extracted CCCDBA core in all three instances, logic by d_cosim) and, for mismatch, the tune_balance bench at tt over eight fixed-seed samples.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
