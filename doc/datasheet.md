@@ -225,13 +225,16 @@ The IP draws 1362 uA at tt, 3.3 V and the nominal codes in manual mode (sign-off
 
 | part | area | source |
 |---|---|---|
-| CCCDBA core, drawn | 257 x 160 um, 41,117 um2 | extracted layout, `signoff run signoff/cccdba.toml` |
-| two CCCDBA | 82,234 um2 | drawn core |
-| X1, X0, three summers and the bias distributor | about 104,500 um2 | estimate: their device areas (28,900 um2 of gate, diffusion and rppd) times 3.62, the ratio of the drawn CCCDBA's area to its device area |
+| CCCDBA core, drawn | 226.7 x 150.8 um, 34,175 um2 | bounding box of the cell that `layout/cccdba.py` draws (`make layout`) |
+| three CCCDBA (X2, X3 and the master's core) | 102,525 um2 | drawn core |
+| X1, X0, three summers and the bias distributor | about 88,700 um2 | estimate: their device areas (25,700 um2) times 3.45, the ratio of the drawn CCCDBA's area to its device area (34,175 to 9,905 um2) |
 | C1 and C2, eight cap_cmim plates of 60.6 um | 29,379 um2 | cell netlist |
-| whole IP | about 0.22 mm2 | estimate, before wiring between blocks |
+| the loop's analog blocks: the master's support with its rppd reference string, the comparator, the code selector, the supply-good and missing-clock detectors, 16 level shifters and the reset and integrate gates | about 26,600 um2 | estimate: their device areas (7,700 um2, of which 4,200 um2 rppd) times 3.45, as above |
+| their cap_cmim plates: C_m, the master's other capacitors, the comparator's and the clock detector's | 10,532 um2 | cell netlists |
+| logic, placed and routed | 152.0 x 152.0 um, 23,101 um2 | die of the stock OpenROAD flow (`python3 -m dietune.logic flow`, final report), holding 4,282 um2 of standard cells, 32% of its core |
+| whole IP | about 0.28 mm2 | estimate, before wiring between blocks |
 
-Only the CCCDBA core is drawn. The other figures are an estimate and carry its uncertainty.
+A device area is the sum over the cell netlists of each transistor's gate (W x L) with its source and drain areas, and of each rppd's w x l. Only the CCCDBA core and the logic are drawn; the other figures are an estimate and carry its uncertainty.
 
 ![CCCDBA core layout](cccdba_layout.png)
 
